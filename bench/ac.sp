@@ -1,0 +1,59 @@
+Denmur ac: gain at 1 kHz from the pins and upper -3 dB frequency, hold state
+.include ../spice/afe.spice
+.include hold.inc
+.include mems.inc
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vcmsrc vcmsrc 0 {vdd/2}
+rcm vcmsrc vcm 10k
+
+* HOLD STATE
+* clk held high (ph1 static) and inject low, so the inject switches are open.
+vclk clksrc 0 {vdd}
+rclk clksrc clk 1k
+vinject injectsrc 0 0
+rinject injectsrc inject 1k
+
+* MEMS SOURCES
+vsrcp srcp 0 dc 0 ac 0.5
+vsrcn srcn 0 dc 0 ac 0.5 180
+xmemsp inp srcp vcm mems
+xmemsn inn srcn vcm mems
+
+* FRONT END AND LOADS
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+xhold an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias hold_state
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+op
+* HEADROOM
+let ptail_vds = v(vdda) - v(xdut.xota.tp)
+let ntail_vds = v(xdut.xota.tn)
+* The output window assumes 100 mV of saturation voltage on each cascode.
+let swing_up = min(v(xdut.xota.xpa), v(xdut.xota.xpb)) - 0.1 - max(v(outp), v(outn))
+let swing_down = min(v(outp), v(outn)) - max(v(xdut.xota.xna), v(xdut.xota.xnb)) - 0.1
+print ptail_vds ntail_vds swing_up swing_down
+let ptail_vds_mv = ptail_vds*1000
+let ntail_vds_mv = ntail_vds*1000
+let swing_up_mv = swing_up*1000
+let swing_down_mv = swing_down*1000
+let out_cm_mv = (0.5*(v(outp) + v(outn)) - v(vcm))*1000
+echo "ptail_vds_mv = $&ptail_vds_mv"
+echo "ntail_vds_mv = $&ntail_vds_mv"
+echo "swing_up_mv = $&swing_up_mv"
+echo "swing_down_mv = $&swing_down_mv"
+echo "out_cm_error_mv = $&out_cm_mv"
+
+* GAIN AND BANDWIDTH
+ac dec 50 10 10meg
+let gain = vdb(outp, outn) - vdb(inp, inn)
+meas ac gain_db find gain at=1k
+let droop = gain - gain_db + 3
+meas ac f3db when droop=0 fall=last
+let f3db_khz = f3db/1000
+echo "f3db_khz = $&f3db_khz"
+.endc
+.end

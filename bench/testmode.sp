@@ -1,0 +1,48 @@
+Denmur test mode: decay of a 100 mV differential output offset, inject on every cycle
+.include ../spice/afe.spice
+.include hold.inc
+.include mems.inc
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vdig vdig 0 {vdig}
+vcmsrc vcmsrc 0 {vdd/2}
+rcm vcmsrc vcm 10k
+
+* CLOCK
+vclk clksrc 0 pulse(0 {vdd} 20u 5n 5n 31.245u 62.5u)
+rclk clksrc clk 1k
+
+* CONTROLLER
+.model fbctl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/fbctl.vvp"]
+.model to_logic adc_bridge in_low={0.3*vdig} in_high={0.7*vdig}
+.model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
+vrst rstsrc 0 pwl(0 0 10u 0 10.005u {vdig})
+vtest testsrc 0 {vdig}
+atologic [testsrc rstsrc clk] [test_d rst_d clk_d] to_logic
+actl [test_d rst_d clk_d] [inject_d] fbctl_model
+atoanalog [inject_d] [injectsrc] to_analog
+rinject injectsrc inject 1k
+
+* MEMS SOURCES
+vsrcp srcp 0 0
+vsrcn srcn 0 0
+xmemsp inp srcp vcm mems
+xmemsn inn srcn vcm mems
+
+* FRONT END AND LOADS
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+xsettle an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias settled_state
+cloadp outp 0 1p
+cloadn outn 0 1p
+xoffset outp outn vcm output_offset offset=0.1
+
+.control
+save v(outp) v(outn)
+tran 0.5u 8m 0 2u
+let vod = v(outp) - v(outn)
+set wr_singlescale
+set wr_vecnames
+wrdata testmode.txt vod
+.endc
+.end

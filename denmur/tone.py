@@ -1,0 +1,43 @@
+"""Gain of a tone through a clocked transient, by a least-squares sine fit."""
+
+import math
+
+import numpy as np
+
+from .waves import MeasurementError, main, read_table
+
+
+def tone_phasor(time, signal, frequency, start, stop, points=4000):
+    """Complex amplitude of the tone over [start, stop], with a DC level and a drift taken out."""
+    if stop <= start or time[0] > start or time[-1] < stop * (1 - 1e-9):
+        raise MeasurementError(f"the window {start:g} to {stop:g} s is not inside the run ({time[0]:g} to {time[-1]:g} s)")
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time does not increase")
+    grid = np.linspace(start, stop, points, endpoint=False)
+    samples = np.interp(grid, time, signal)
+    angle = 2 * math.pi * frequency * grid
+    basis = np.column_stack([np.cos(angle), np.sin(angle), np.ones_like(grid), grid - grid.mean()])
+    (cosine, sine, _, _), *_ = np.linalg.lstsq(basis, samples, rcond=None)
+    return complex(cosine, -sine)
+
+
+def gain(time, stimulus, response, frequency, start, stop):
+    """Gain in dB and phase in degrees of response over stimulus at one frequency."""
+    source = tone_phasor(time, stimulus, frequency, start, stop)
+    if abs(source) == 0:
+        raise MeasurementError("the stimulus carries no tone")
+    ratio = tone_phasor(time, response, frequency, start, stop) / source
+    if ratio.real <= 0:
+        raise MeasurementError(f"the response is inverted or missing (phase {math.degrees(math.atan2(ratio.imag, ratio.real)):.1f} deg)")
+    return 20 * math.log10(abs(ratio)), math.degrees(math.atan2(ratio.imag, ratio.real))
+
+
+def measure(folder):
+    table = read_table(folder / "capture.txt", ["time", "vid", "vod"])
+    # Four whole periods at the end of the run, after the start-up transient.
+    gain_db, phase_deg = gain(table["time"], table["vid"], table["vod"], 1e3, 1e-3, 5e-3)
+    return {"gain_db": gain_db, "phase_deg": phase_deg}
+
+
+if __name__ == "__main__":
+    main(measure)

@@ -1,0 +1,101 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, by reading the kit's models and by hand
+calculation. Each row below is a case that breaks the plan as first written, what we changed, and
+the bench or run that now covers it. Rows 9 and 10 came from a second reading of the plan. Where a
+covering test belongs to a part that is not built yet, the row says so and the part is on the
+pending list (signoff/pending).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 10 28 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - fbctl changes inject on the clk rising edge, which also ends ph2. ph2 falls a few
+       nanoseconds later, so phi = ph2 and inject glitches at the start of each inject cycle and a
+       normal-mode event injects twice, which doubles the high-pass corner.
+     - serious
+     - clkgen latches inject while ph1 is high and builds phi from the latched copy.
+     - inject bench: exactly one phi pulse in every event (rows inject_once and
+       inject_never_missed), and the output step per event against (Cc/Cf)(vbb - vba).
+   * - 2
+     - A gate node shared by the NMOS and PMOS inputs cannot keep both tails in saturation. The
+       regular pfet_01v8 leaves about 20 mV across the PMOS tail at tt, and with the low-threshold
+       device the ff_hot window shrinks to about 40 mV.
+     - serious
+     - pfet_01v8_lvt input pair, a gate node per input device with its own Cin, Cf and
+       injection, and Cc bottom plates that move from vcm to the gate reference. vrefn and vrefp
+       come from input-device replicas in bias.
+     - ac bench prints ptail_vds_mv, ntail_vds_mv, swing_up_mv and swing_down_mv from its
+       operating point at every corner. The crossing runs (slow and cold, fast and hot at low
+       supply) are not run yet.
+   * - 3
+     - A second-order DSM whose input sits near 1/2 falls into the idle pattern 0101, so a 32 Hz
+       tone is sampled at fixed phases and leaves 15 to 130 mV of phase-dependent offset.
+     - serious
+     - Zero-mean LFSR dither inside the loop, x1 + x2 near 2000, an input away from low-order
+       fractions, and the pair chosen by the phase metric.
+     - Not built yet: the model row phase_offset and a model test of the undithered DSM. A first
+       search of the pair found no candidate under the 0.03 metric (design note on the pacing
+       search).
+   * - 4
+     - In test mode the returning Cc share charge with Cavg in ph1, which the first equations left
+       out. A model without it misses the transistor time constant by over 20%.
+     - serious
+     - The model carries the sharing per phase, with Cc_eff and Cavg from a block simulation.
+     - Not built yet: the model_agreement row and a unit test of the model's update rule.
+   * - 5
+     - With the MEMS model attached, the OTA noise reaches the output with a gain that is neither
+       the pin gain nor the MEMS gain, so inoise_total misreads the noise figure.
+     - moderate
+     - The figure is the output noise over the 1 kHz pin gain with the pins driven through a
+       noiseless 1 kohm. The MEMS-referred figure is printed beside it and is not a row.
+     - noise bench prints irn_uvrms and irn_mems_uvrms.
+   * - 6
+     - The kit's junctions leak about 70 fA from a minimum drain at 70 C. Through I/(fb Cc) a net
+       22 fA moves a gate node by over 100 mV, and ngspice's default gmin hides it.
+     - moderate
+     - Minimal node-side diffusions on the inject switches, NMOS and PMOS leakage balanced at
+       70 C, 10 fA net per gate node as the budget, and leakage runs at gmin = 1e-15.
+     - bench/blocks/saf_leak.sp (block run outside sign-off). The model's leakage terms are not
+       built yet.
+   * - 7
+     - The capture run holds 80 clock cycles and the first normal-mode injection comes hundreds of
+       cycles after reset, so capture never uses the inject path.
+     - moderate
+     - The inject bench carries the inject path.
+     - inject bench, as for row 1.
+   * - 8
+     - The gate nodes settle only through injection. A power-up that leaves them far from their
+       references pins the outputs for seconds.
+     - moderate
+     - The host holds test_mode high after power-up (see row 9 for how long).
+     - Not built yet: a model run of power-up, and a transistor power-up run without .ic as a
+       make target.
+   * - 9
+     - After a power-up hold of 250 ms the floating pins are still 0.34 V from vcm, because they
+       return through 100 Gohm and 20.5 pF (2 s). When test mode ends the pins fall and drag the
+       gate nodes by about 0.25 V, past the tail headroom, and the normal-mode gate time constant
+       with settled pins is about 57 s.
+     - serious
+     - The hold rule is five pin time constants (10 s with the plan's MEMS source) rather than
+       250 ms, and the datasheet states it so.
+     - Not built yet: a model run of power-up through the return to normal mode with the pin
+       network included.
+   * - 10
+     - The top-plate parasitic of each Cc moves between vb and the gate node, so a gate settles at
+       vref + k (vcm - vref), not at vref. At ff_hot that puts the PMOS gates about 85 mV low, and
+       leakage can add 50 mV. Hold-state benches that force the ideal equilibrium pass at a bias
+       the circuit never reaches.
+     - serious
+     - The hold-state sources and the settled start of every whole-circuit transient use
+       vref + k (vcm - vref), with k from the saf block simulation, and bias offsets vrefn and
+       vrefp so that the settled gates land where the replicas intend.
+     - ac, noise and stab benches (hold state) and capture, testmode and inject (settled start).
+       The leakage part is not covered yet: it needs the model's leakage term.

@@ -1,0 +1,76 @@
+import math
+
+import numpy as np
+import pytest
+
+from denmur.tone import gain, measure
+from denmur.waves import MeasurementError
+
+
+def clocked_time(stop=5e-3):
+    """Uneven steps, dense around 16 kHz clock edges, as a clocked transient gives."""
+    coarse = np.arange(0, stop, 2e-6)
+    edges = np.concatenate([np.arange(0, stop, 31.25e-6) + offset for offset in (1e-9, 5e-9, 20e-9)])
+    return np.unique(np.concatenate([coarse, edges[edges < stop], [stop]]))
+
+
+def test_known_gain_and_phase():
+    time = clocked_time()
+    stimulus = 1e-3 * np.sin(2 * math.pi * 1e3 * time)
+    response = 0.9 + 7.9e-3 * np.sin(2 * math.pi * 1e3 * time - 0.05) + 0.2e-3 * np.sign(np.sin(2 * math.pi * 16e3 * time))
+    gain_db, phase_deg = gain(time, stimulus, response, 1e3, 1e-3, 5e-3)
+    assert gain_db == pytest.approx(20 * math.log10(7.9), abs=0.02)
+    assert phase_deg == pytest.approx(-math.degrees(0.05), abs=0.2)
+
+
+def test_factor_of_two_is_seen():
+    time = clocked_time()
+    stimulus = np.sin(2 * math.pi * 1e3 * time)
+    low, _ = gain(time, stimulus, 4 * stimulus, 1e3, 1e-3, 5e-3)
+    high, _ = gain(time, stimulus, 8 * stimulus, 1e3, 1e-3, 5e-3)
+    assert high - low == pytest.approx(20 * math.log10(2), abs=0.01)
+
+
+def test_inverted_response_fails():
+    time = clocked_time()
+    stimulus = np.sin(2 * math.pi * 1e3 * time)
+    with pytest.raises(MeasurementError, match="inverted"):
+        gain(time, stimulus, -8 * stimulus, 1e3, 1e-3, 5e-3)
+
+
+def test_drift_does_not_move_the_gain():
+    time = clocked_time()
+    stimulus = np.sin(2 * math.pi * 1e3 * time)
+    gain_db, _ = gain(time, stimulus, 8 * stimulus + 3.0 * time, 1e3, 1e-3, 5e-3)
+    assert gain_db == pytest.approx(20 * math.log10(8), abs=0.02)
+
+
+def test_window_outside_run_fails():
+    time = np.linspace(0, 3e-3, 3000)
+    stimulus = np.sin(2 * math.pi * 1e3 * time)
+    with pytest.raises(MeasurementError, match="not inside"):
+        gain(time, stimulus, stimulus, 1e3, 1e-3, 5e-3)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        measure(tmp_path)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "capture.txt").write_text("time vid vod\n0 1 2\n1e-6 x 3\n")
+    with pytest.raises(MeasurementError, match="not a number"):
+        measure(tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    (tmp_path / "capture.txt").write_text("time vid\n0 1\n1e-6 2\n")
+    with pytest.raises(MeasurementError, match="no column vod"):
+        measure(tmp_path)
+
+
+def test_whole_file(tmp_path):
+    time = clocked_time()
+    rows = np.column_stack([time, 1e-3 * np.sin(2 * math.pi * 1e3 * time), 8e-3 * np.sin(2 * math.pi * 1e3 * time)])
+    np.savetxt(tmp_path / "capture.txt", rows, header="time vid vod", comments="")
+    assert measure(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
