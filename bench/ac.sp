@@ -23,7 +23,9 @@ xmemsn inn srcn vcm mems
 
 * FRONT END AND LOADS
 xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
-xhold an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias hold_state
+* nshift and pshift move the gates for junction leakage (rows tail_headroom, output_window).
+.param nshift=0 pshift=0
+xhold an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias hold_state nshift={nshift} pshift={pshift}
 cloadp outp 0 1p
 cloadn outn 0 1p
 
@@ -46,6 +48,10 @@ echo "ntail_vds_mv = $&ntail_vds_mv"
 echo "swing_up_mv = $&swing_up_mv"
 echo "swing_down_mv = $&swing_down_mv"
 echo "out_cm_error_mv = $&out_cm_mv"
+let tail_vds_min_mv = min(ptail_vds_mv, ntail_vds_mv)
+let swing_min_mv = min(swing_up_mv, swing_down_mv)
+echo "tail_vds_min_mv = $&tail_vds_min_mv"
+echo "swing_min_mv = $&swing_min_mv"
 
 * GAIN AND BANDWIDTH
 ac dec 50 10 10meg
@@ -55,5 +61,8 @@ let droop = gain - gain_db + 3
 meas ac f3db when droop=0 fall=last
 let f3db_khz = f3db/1000
 echo "f3db_khz = $&f3db_khz"
+set wr_singlescale
+set wr_vecnames
+wrdata ac.txt gain
 .endc
 .end

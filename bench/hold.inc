@@ -3,14 +3,16 @@
 * no DC path, so each gets a 1 TH inductor to its equilibrium. The inductors are
 * open at audio frequencies and noiseless, and no transient bench uses them.
 * A gate node settles where its Cc transfers no net charge, which the top-plate
-* parasitic of Cc moves to vref + (vout - vcm) + khold (vcm - vref).
+* parasitic of Cc moves to vref + (vout - vcm) + khold (vcm - vref). Junction
+* leakage moves it further by I/(fb Cc), up to about 60 mV at 70 C; nshift and
+* pshift stand for that shift on the NMOS and PMOS gates.
 .param khold=0.15
 
-.subckt hold_state an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias
-ean an_eq 0 vol='v(outn) - v(vcm) + v(vrefn) + khold*(v(vcm) - v(vrefn))'
-eap ap_eq 0 vol='v(outn) - v(vcm) + v(vrefp) + khold*(v(vcm) - v(vrefp))'
-ebn bn_eq 0 vol='v(outp) - v(vcm) + v(vrefn) + khold*(v(vcm) - v(vrefn))'
-ebp bp_eq 0 vol='v(outp) - v(vcm) + v(vrefp) + khold*(v(vcm) - v(vrefp))'
+.subckt hold_state an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias nshift=0 pshift=0
+ean an_eq 0 vol='v(outn) - v(vcm) + v(vrefn) + khold*(v(vcm) - v(vrefn)) + nshift'
+eap ap_eq 0 vol='v(outn) - v(vcm) + v(vrefp) + khold*(v(vcm) - v(vrefp)) + pshift'
+ebn bn_eq 0 vol='v(outp) - v(vcm) + v(vrefn) + khold*(v(vcm) - v(vrefn)) + nshift'
+ebp bp_eq 0 vol='v(outp) - v(vcm) + v(vrefp) + khold*(v(vcm) - v(vrefp)) + pshift'
 eba vba_eq 0 vol='v(outn)'
 ebb vbb_eq 0 vol='v(outp)'
 ecm ncmfb_eq 0 vol='v(nbias) + 0.5*(v(outp) + v(outn)) - v(vcm)'

@@ -37,7 +37,8 @@ Xnandi eb held phib vdda vssa clkgen_nand2
 Xdrvi phib phi vdda vssa clkgen_inv
 
 * WIRE LOADS
-* Estimated wire loads, to be replaced by the layout extraction.
+* Estimated wire loads, to be replaced by the layout extraction. The delay
+* MIM bottom plates sit on vssa.
 Cw1 clkb vssa 0.5f
 Cw2 clkd vssa 1f
 Cw3 na vssa 0.5f
@@ -46,55 +47,57 @@ Cw5 ea vssa 1f
 Cw6 eb vssa 1f
 Cw7 a1 vssa 1f
 Cw8 b1 vssa 0.5f
-Cw16 a3 vssa 0.5f
-Cw17 b3 vssa 0.5f
-Cw18 a4 vssa 0.5f
-Cw19 b4 vssa 0.5f
-Cw9 held vssa 0.5f
-Cw10 ph1 vssa 3f
-Cw11 ph1b vssa 3f
-Cw12 ph2 vssa 3f
-Cw13 ph2b vssa 3f
-Cw14 phi vssa 2f
-Cw15 phib vssa 2f
+Cw9 a3 vssa 0.5f
+Cw10 b3 vssa 0.5f
+Cw11 a4 vssa 0.5f
+Cw12 b4 vssa 0.5f
+Cw13 held vssa 0.5f
+Cw14 ph1 vssa 3f
+Cw15 ph1b vssa 3f
+Cw16 ph2 vssa 3f
+Cw17 ph2b vssa 3f
+Cw18 phi vssa 2f
+Cw19 phib vssa 2f
 .ends clkgen
 
+* The logic runs at 0.3 um, which cuts its leakage at ff_hot about
+* tenfold against minimum length.
 .subckt clkgen_inv a y vdda vssa
-Xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for a centred trip
-Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n for a centred trip
+Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 .ends clkgen_inv
 
 * Holds each phase on for a few ns after phi has fallen.
 .subckt clkgen_lag a y vdda vssa
 Xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast turn-on
-Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 5 ns at ff_hot with Cl
+Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 8 ns phi lead at ff_hot with Cl
 Xcl y vssa sky130_fd_pr__cap_mim_m3_1 w=3 l=3 $ 20 fF lag load
 .ends clkgen_lag
 
 .subckt clkgen_driver a y vdda vssa
-Xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 30 fF of switch gates
-Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 30 fF of switch gates
+Xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=1.26 l=0.3 ad=0.3654 as=0.3654 pd=3.1 ps=3.1 $ 30 fF of switch gates
+Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.63 l=0.3 ad=0.1827 as=0.1827 pd=1.84 ps=1.84 $ 30 fF of switch gates
 .ends clkgen_driver
 
 .subckt clkgen_nor2 a b y vdda vssa
-Xpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum stack
-Xpb y b mid vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum stack
-Xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xpa mid a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum width, stacked
+Xpb y b mid vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum width, stacked
+Xna y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+Xnb y b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 .ends clkgen_nor2
 
 .subckt clkgen_nand2 a b y vdda vssa
-Xpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-Xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum
-Xna y a mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum stack
-Xnb mid b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum stack
+Xpa y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum width
+Xpb y b vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ minimum width
+Xna y a mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, stacked
+Xnb mid b vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width, stacked
 .ends clkgen_nand2
 
 * The pull-down is slow and the pull-up fast, so only the turn-on of a phase
 * is delayed.
 .subckt clkgen_delay a y vdda vssa
 Xp y a vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ fast release
-Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 30 ns at ff_hot with Cd
+Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 35 ns gap at ff_hot with Cd
 Xcd y vssa sky130_fd_pr__cap_mim_m3_1 w=6 l=6 $ 76 fF delay load
 .ends clkgen_delay
 
@@ -105,19 +108,19 @@ Xn y a vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 
 .ends clkgen_square
 
 .subckt clkgen_latch d en enb q vdda vssa
-* input clocked inverter
-Xpi1 pi d vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xpi2 x enb pi vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xni2 x en ni vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xni1 ni d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* INPUT CLOCKED INVERTER
+Xpi1 pi d vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+Xpi2 x enb pi vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+Xni2 x en ni vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+Xni1 ni d vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 
-* keeper
-Xpk1 pk q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xpk2 x en pk vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xnk2 x enb nk vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-Xnk1 nk q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* KEEPER
+Xpk1 pk q vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+Xpk2 x en pk vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+Xnk2 x enb nk vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
+Xnk1 nk q vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 
-* output
-Xpo q x vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ centred trip
-Xno q x vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* OUTPUT
+Xpo q x vdda vdda sky130_fd_pr__pfet_01v8 w=0.84 l=0.3 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ centred trip
+Xno q x vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum width
 .ends clkgen_latch

@@ -8,8 +8,8 @@ xc1n ncmfb outn sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92 $ 100 fF, outputs to nc
 * C2 sits across output and ncmfb in ph1 and is refreshed to (vcm, nbias) in ph2.
 * ph1 is the static phase of the hold-state benches, so their ac and stab runs
 * see the full sensing capacitance C1 + C2 and the larger common-mode loop gain.
-xc2p topp botp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, C1/C2 = 2 for a 3-cycle settle
-xc2n topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, C1/C2 = 2 for a 3-cycle settle
+xc2p topp botp sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, error falls to 2/3 each cycle
+xc2n topn botn sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85 $ 50 fF, error falls to 2/3 each cycle
 
 * PHASE 1 SWITCHES
 xs1p_out botp outp ph1 ph1b vdda vssa cmfb_switch
@@ -42,6 +42,6 @@ cw_vcm vcm vssa 2f
 .ends cmfb
 
 .subckt cmfb_switch a b on onb vdda vssa
-xn a on b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, 50 fF settles in ns
+xn a on b vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, a 31 us phase needs no more
 xp a onb b vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, cancels part of the n charge
 .ends cmfb_switch

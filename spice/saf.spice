@@ -5,15 +5,6 @@ Xsidea outn vba an ap vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib vdda vssa saf_s
 
 * SIDE B
 Xsideb outp vbb bn bp vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib vdda vssa saf_side
-
-* CLOCK WIRING
-* Estimated wire loads, to be replaced by the layout extraction.
-Cwph1 ph1 vssa 3f
-Cwph1b ph1b vssa 3f
-Cwph2 ph2 vssa 2f
-Cwph2b ph2b vssa 2f
-Cwphi phi vssa 1f
-Cwphib phib vssa 1f
 .ends saf
 
 .subckt saf_side out vb gn gp vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib vdda vssa
@@ -34,7 +25,11 @@ Xcpn vb ph1b topn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 Xccn topn botn sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ Cc 10 fF
 Xbcn vcm ph1 botn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbcpn vcm ph1b botn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+* Each bottom plate goes to its reference in every ph2, with or without phi.
+* The inject switch then opens while its bottom plate is still held, and in
+* hold the top plate rests near the gate voltage.
 Xbrn vrefn ph2 botn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xbrpn vrefn ph2b botn vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, passes vrefn near mid-rail
 Xin gn phi topn vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum channel charge and drain
 * A p+ diffusion with its gate tied to the node balances the n+ leakage of Xin
 * at 70 C. A PMOS switch here would add GIDL, because its gate sits at vdda.
@@ -47,6 +42,7 @@ Xccp topp botp sky130_fd_pr__cap_mim_m3_1 w=2.09 l=2.09 $ Cc 10 fF
 Xbcp vcm ph1 botp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbcpp vcm ph1b botp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
 Xbrp vrefp ph2b botp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
+Xbrnp vrefp ph2 botp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, passes vrefp near mid-rail
 * The n+ drain of Xipn balances the p+ leakage of Xip at 70 C.
 Xip gp phib topp vdda sky130_fd_pr__pfet_01v8 w=0.42 l=0.3 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ 0.3 um stops subthreshold leakage when hot
 Xipn gp phi topp vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.0609 pd=1.42 ps=0.71 $ minimum drain
@@ -65,4 +61,10 @@ Cbpn botn vssa 0.4f
 Cbpp botp vssa 0.4f
 Cwgn gn vssa 0.3f
 Cwgp gp vssa 0.3f
+Cwph1 ph1 vssa 1.5f
+Cwph1b ph1b vssa 1.5f
+Cwph2 ph2 vssa 1f
+Cwph2b ph2b vssa 1f
+Cwphi phi vssa 0.5f
+Cwphib phib vssa 0.5f
 .ends saf_side

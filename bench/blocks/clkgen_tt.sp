@@ -32,12 +32,12 @@ Rinj injsrc inject 1k
 Xclkgen clk inject ph1 ph1b ph2 ph2b phi phib vdda vssa clkgen
 
 * SWITCH LOADS
-* Gates of the saf switches (14 on ph1, 4 on ph2, 4 on phi) and of
-* eight cmfb transmission gates, with the saf clock wiring.
+* Gates of the saf switches (10 on ph1, 6 on ph2, 4 on phi) and of
+* eight cmfb transmission gates, four on each phase, with the saf clock wiring.
 Xl1n mid ph1 mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=14
 Xl1p mid ph1b mid nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=14
-Xl2n mid ph2 mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
-Xl2p mid ph2b mid nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=8
+Xl2n mid ph2 mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
+Xl2p mid ph2b mid nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=10
 Xlin mid phi mid vssa sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
 Xlip mid phib mid nwell sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4
 Cl1 ph1 0 8f

@@ -73,19 +73,27 @@ meas tran cm_start find cm at=9u
 
 * CYCLE SAMPLES
 * The common mode is read at the end of each ph2, 1 us before the rising clock
-* edge, so that switching spikes do not enter the settling figure.
+* edge, so that switching spikes do not enter the settling figure. A failed
+* measure keeps its old value, so each sample starts from a marker.
 let count = 47
 let sample = vector(count)
+let missed = 0
 let k = 0
 while k < count
   let when = 10u + 62.5u*(k + 1) - 1u
+  let cm_k = 1e3
   meas tran cm_k find cm at=$&when
+  if cm_k > 10
+    let missed = missed + 1
+  end
   let sample[k] = cm_k
   let k = k + 1
 end
 let cm_final = sample[count - 1]
 
 * SETTLING TO 1 MV
+* Counted from the first rising clock edge to the first sample that stays
+* within 1 mV of the final value.
 let settled = 0
 let k = 0
 while k < count
@@ -95,15 +103,20 @@ while k < count
   let k = k + 1
 end
 
+* FIGURES
 meas tran ncmfb_max max v(ncmfb) from=2.5m to=3m
 meas tran ncmfb_min min v(ncmfb) from=2.5m to=3m
-let cm_start_mv = cm_start*1e3
-let cm_settle_us = settled*62.5
-let cm_error_mv = cm_final*1e3
-let ncmfb_ripple_mv = (ncmfb_max - ncmfb_min)*1e3
-echo "cm_start_mv = $&cm_start_mv"
-echo "cm_settle_us = $&cm_settle_us"
-echo "cm_error_mv = $&cm_error_mv"
-echo "ncmfb_ripple_mv = $&ncmfb_ripple_mv"
+if missed > 0
+  echo "error: $&missed common-mode samples failed"
+else
+  let cm_start_mv = cm_start*1e3
+  let cm_settle_us = (settled + 1)*62.5
+  let cm_error_mv = cm_final*1e3
+  let ncmfb_ripple_mv = (ncmfb_max - ncmfb_min)*1e3
+  echo "cm_start_mv = $&cm_start_mv"
+  echo "cm_settle_us = $&cm_settle_us"
+  echo "cm_error_mv = $&cm_error_mv"
+  echo "ncmfb_ripple_mv = $&ncmfb_ripple_mv"
+end
 .endc
 .end

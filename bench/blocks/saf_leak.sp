@@ -12,6 +12,8 @@ saf block bench, gate node leakage in hold
 .option gmin=1e-15 reltol=1e-5 abstol=1e-17
 
 * SUPPLIES AND REFERENCES
+* The references come through 100 kohm, about the output resistance of the
+* bias replicas.
 Vdd vdda 0 {vdd}
 Vss vssa 0 0
 Vcm cmsrc 0 {vdd/2}
@@ -66,6 +68,11 @@ while r lt runs
   let v = vecmax(v(vdda))
   let ph = 2
   while ph gt 0
+    * Sentinels of 1 A show a failed measure, which would keep its old value.
+    let ian = 1
+    let ibn = 1
+    let iap = 1
+    let ibp = 1
     if ph eq 2
       meas tran ian avg i(van) from=120u to=140u
       meas tran ibn avg i(vbn) from=120u to=140u

@@ -3,13 +3,15 @@ saf block bench, charge per injection
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.param vrefn=0.5 vrefp=1.3   $ bias outputs assumed for this corner
+.param vrefn=0.5 vrefp={vdd-0.5}   $ gate levels of the plan, set apart from the bias block
 .param dcm=0 xa=0.1
 .include ../../spice/saf.spice
 .include ../../spice/clkgen.spice
 .option reltol=1e-5 vntol=1e-9 abstol=1e-16 chgtol=1e-19 method=gear
 
 * SUPPLIES AND REFERENCES
+* The references come through 100 kohm, about the output resistance of the
+* bias replicas.
 Vdd vdda 0 {vdd}
 Vss vssa 0 0
 Vcm cmsrc 0 {vdd/2+dcm}
@@ -105,6 +107,9 @@ end
 
 * CHARGE MODEL
 * Q = Cc_eff X + Cp (vcm - vref) + q, with X = (vb - vcm) - (vg - vref).
+* A measure that failed leaves its run's variables unset, and valid reads 0.
+let valid = $?qan * $?qap * $?qbn * $?qbp * $?qbn2 * $?qbp2
+echo "RESULT valid $&valid"
 let qan = $qan
 let qap = $qap
 let xan = $xan
@@ -127,6 +132,9 @@ let cpn = (qbn2 - qbn - ccn*(xbn2 - xbn))/(dn2 - dn)
 let cpp = (qbp2 - qbp - ccp*(xbp2 - xbp))/(dp2 - dp)
 let kn = cpn/ccn
 let kp = cpp/ccp
+* Cp also follows from Cc_eff less the drawn Cc, 2 fF/um2 on 2.24 um square.
+let kcn = (ccn - 10.035f)/ccn
+let kcp = (ccp - 10.035f)/ccp
 let q0n = qbn - ccn*xbn
 let q0p = qbp - ccp*xbp
 let qsn = q0n - cpn*dn
@@ -141,6 +149,7 @@ let offn_mv = q0n/ccn*1e3
 let offp_mv = q0p/ccp*1e3
 echo "RESULT cc_eff_ff nmos_gate $&ccn_ff pmos_gate $&ccp_ff"
 echo "RESULT k nmos_gate $&kn pmos_gate $&kp"
+echo "RESULT k_from_cp nmos_gate $&kcn pmos_gate $&kcp"
 echo "RESULT q_at_rest_fc nmos_gate $&q0n_fc pmos_gate $&q0p_fc"
 echo "RESULT q_switch_fc nmos_gate $&qsn_fc pmos_gate $&qsp_fc"
 echo "RESULT gate_offset_mv nmos_gate $&offn_mv pmos_gate $&offp_mv"
