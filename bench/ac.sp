@@ -25,6 +25,7 @@ xmemsn inn srcn vcm mems
 xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
 * nshift and pshift move the gates for junction leakage (rows tail_headroom, output_window).
 .param nshift=0 pshift=0
+* DC closure of the hold state through 1 TH inductors (bench artifice, open at audio)
 xhold an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias hold_state nshift={nshift} pshift={pshift}
 cloadp outp 0 1p
 cloadn outn 0 1p

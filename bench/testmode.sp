@@ -32,6 +32,7 @@ xmemsn inn srcn vcm mems
 
 * FRONT END AND LOADS
 xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+* Settled start: holds the gate, averaged and ncmfb nodes in the operating point only
 xsettle an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias settled_state
 cloadp outp 0 1p
 cloadn outn 0 1p
