@@ -14,8 +14,9 @@ vclk clksrc 0 pulse(0 {vdd} 20u 5n 5n 31.245u 62.5u)
 rclk clksrc clk 1k
 
 * CONTROLLER
-* Counts of 3 and 5 cycles, so that 1 ms holds several events.
-.model fbctl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/fbctl_short.vvp"]
+* The bench compiles fbctl with counts of 3 and 5 cycles into its run folder,
+* so that 1 ms holds several events.
+.model fbctl_model d_cosim simulation="ivlng" sim_args=["fbctl_short.vvp"]
 .model to_logic adc_bridge in_low={0.3*vdig} in_high={0.7*vdig}
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
 vrst rstsrc 0 pwl(0 0 100u 0 100.005u {vdig})
@@ -41,6 +42,7 @@ xoffset outp outn vcm output_offset offset=0.1
 
 .control
 save v(inject) v(xdut.phi) v(outp) v(outn) v(vba) v(vbb) v(vdda)
+shell iverilog -g2012 -P fbctl_cosim.X1=3 -P fbctl_cosim.X2=5 -o fbctl_short.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
 tran 0.1u 1m 0 0.5u
 let inj = v(inject)
 let phi = v(xdut.phi)

@@ -1,5 +1,3 @@
-"""Time constant of the test-mode decay, by an exponential fit with a settled offset."""
-
 import math
 
 import numpy as np

@@ -1,5 +1,3 @@
-"""Datasheet plots from the typical-corner runs of `make plots`."""
-
 import sys
 from pathlib import Path
 

@@ -1,5 +1,3 @@
-"""Phi pulses per inject event, and the output step per event, from the inject bench."""
-
 import numpy as np
 
 from .waves import MeasurementError, main, read_table

@@ -1,5 +1,3 @@
-"""Gain of a tone through a clocked transient, by a least-squares sine fit."""
-
 import math
 
 import numpy as np

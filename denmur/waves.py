@@ -1,5 +1,3 @@
-"""Reading ngspice wrdata tables and printing figures for the sign-off command."""
-
 import math
 import os
 import sys

@@ -3,7 +3,7 @@ saf block bench, charge per injection
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .param vdd=1.8
-.param vrefn=0.5 vrefp={vdd-0.5}   $ gate levels of the plan, set apart from the bias block
+.param vrefn=0.5 vrefp={vdd-0.5}   $ nominal gate levels, set apart from the bias block
 .param dcm=0 xa=0.1
 .include ../../spice/saf.spice
 .include ../../spice/clkgen.spice

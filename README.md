@@ -71,18 +71,19 @@ open item, in signoff/pending, which CI prints.
 
 ## Operation
 
-ph1 is the high phase of clk and ph2 the low phase, separated by a non-overlap gap of 36 to 60 ns.
+ph1 is the high phase of clk and ph2 the low phase, separated by a non-overlap gap of 36 to 60 ns over the corners (clkgen block bench, schematic).
 In ph1 each Cs samples its output and each Cc is charged between its averaged node and vcm. In ph2
-Cs shares its charge with Cavg, and the Cc bottom plates move to their gate references. fbctl
+Cs shares its charge with Cavg, and the Cc bottom plates move to their gate references (on every
+ph2, which departs from the architecture; see doc/saf-phases.md). fbctl
 changes inject only on the rising edge of clk (or while rst_n is low), and clkgen latches it
 during ph1, so phi is high for exactly one ph2 after each inject event. In that phase the Cc top
 plates connect to the gate nodes, and each gate settles where vgate - vref equals vb - vcm, moved
-by the top-plate parasitic of Cc to vref + k (vcm - vref) with k between 0.09 and 0.17.
+by the top-plate parasitic of Cc to vref + k (vcm - vref) with k between 0.09 and 0.17 (saf block bench, schematic).
 
 The gate nodes have no DC path other than the injection. After power-up the host must hold
 test_mode high for at least five time constants of the input pins' own bias network (10 s with a
 100 Gohm, 20.5 pF MEMS pin), not just until the gates settle, because the floating pins drag the
-gates with them as they return to vcm. The normal-mode gate time constant with settled pins is
+gates with them as they return to vcm. By hand calculation, the normal-mode gate time constant with settled pins is
 about a minute.
 
 ## Building and testing
