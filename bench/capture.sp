@@ -27,9 +27,10 @@ atoanalog [inject_d] [injectsrc] to_analog
 rinject injectsrc inject 1k
 
 * MEMS SOURCES
-* 5 mV differential tone at the sources, 2.5 mV on each.
-vsrcp srcp 0 dc 0 sin(0 2.5m 1k)
-vsrcn srcn 0 dc 0 sin(0 -2.5m 1k)
+* About 5 mV differential at the pins: each pin loads its 4 pF source with
+* about 17 pF (pad, two Cin at virtual ground, bottom plates).
+vsrcp srcp 0 dc 0 sin(0 13.3m 1k)
+vsrcn srcn 0 dc 0 sin(0 -13.3m 1k)
 xmemsp inp srcp vcm mems
 xmemsn inn srcn vcm mems
 

@@ -33,8 +33,9 @@ pending list (signoff/pending).
        injection, and Cc bottom plates that move from vcm to the gate reference. vrefn and vrefp
        come from input-device replicas in bias.
      - ac bench prints ptail_vds_mv, ntail_vds_mv, swing_up_mv and swing_down_mv from its
-       operating point at every corner. The crossing runs (slow and cold, fast and hot at low
-       supply) are not run yet.
+       operating point at every corner, and the rows tail_headroom and output_window hold them
+       with the gates moved 60 mV either way. The ota, saf, clkgen and cmfb block benches were
+       also run at ff, 1.62 V, 70 C. The other crossings are pending.
    * - 3
      - A second-order DSM whose input sits near 1/2 falls into the idle pattern 0101, so a 32 Hz
        tone is sampled at fixed phases and leaves 15 to 130 mV of phase-dependent offset.

@@ -41,7 +41,7 @@ fbctl in Icarus through ngspice's d_cosim.
 | Input-referred noise, 20 Hz to 10 kHz (.noise estimate, hold state) | at most 15 uVrms (stretch 10) | 8.13 | 7.76 | 8.44 | noise |
 | Noise referred to the MEMS source (not a row) | | 15.5 | 15.2 | 15.6 | noise |
 | Analog power | at most 5 uW at tt | 2.94 | | | power |
-| Gain of a 1 kHz tone, 5 ms whole-circuit transient, normal mode | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture |
+| Gain of a 1 kHz tone of about 5 mV at the pins, 5 ms whole-circuit transient, normal mode | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture |
 | Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.14 | 7.11 | 7.76 | testmode |
 | Phi pulses per inject event, short counts | exactly 1 | 1 | 1 | 1 | inject |
 | Differential loop phase margin | at least 60 deg | 88.5 | 89.0 | 88.5 | stab |
