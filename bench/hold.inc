@@ -7,12 +7,13 @@
 * leakage moves it further by I/(fb Cc), up to about 60 mV at 70 C; nshift and
 * pshift stand for that shift on the NMOS and PMOS gates.
 .param khold=0.15
+.func settled(vref, vcm) {vref + khold*(vcm - vref)}
 
 .subckt hold_state an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias nshift=0 pshift=0
-ean an_eq 0 vol='v(outn) - v(vcm) + v(vrefn) + khold*(v(vcm) - v(vrefn)) + nshift'
-eap ap_eq 0 vol='v(outn) - v(vcm) + v(vrefp) + khold*(v(vcm) - v(vrefp)) + pshift'
-ebn bn_eq 0 vol='v(outp) - v(vcm) + v(vrefn) + khold*(v(vcm) - v(vrefn)) + nshift'
-ebp bp_eq 0 vol='v(outp) - v(vcm) + v(vrefp) + khold*(v(vcm) - v(vrefp)) + pshift'
+ean an_eq 0 vol='v(outn) - v(vcm) + settled(v(vrefn), v(vcm)) + nshift'
+eap ap_eq 0 vol='v(outn) - v(vcm) + settled(v(vrefp), v(vcm)) + pshift'
+ebn bn_eq 0 vol='v(outp) - v(vcm) + settled(v(vrefn), v(vcm)) + nshift'
+ebp bp_eq 0 vol='v(outp) - v(vcm) + settled(v(vrefp), v(vcm)) + pshift'
 eba vba_eq 0 vol='v(outn)'
 ebb vbb_eq 0 vol='v(outp)'
 ecm ncmfb_eq 0 vol='v(nbias) + 0.5*(v(outp) + v(outn)) - v(vcm)'
@@ -29,10 +30,10 @@ lcm ncmfb ncmfb_eq 1T
 * operating point that starts the run (time = 0) and is open for all t > 0, so it
 * sets the settled state as an initial condition and takes no part in the run.
 .subckt settled_state an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias
-ban an 0 i='time > 0 ? 0 : 1m*(v(an) - v(vrefn) - khold*(v(vcm) - v(vrefn)))'
-bap ap 0 i='time > 0 ? 0 : 1m*(v(ap) - v(vrefp) - khold*(v(vcm) - v(vrefp)))'
-bbn bn 0 i='time > 0 ? 0 : 1m*(v(bn) - v(vrefn) - khold*(v(vcm) - v(vrefn)))'
-bbp bp 0 i='time > 0 ? 0 : 1m*(v(bp) - v(vrefp) - khold*(v(vcm) - v(vrefp)))'
+ban an 0 i='time > 0 ? 0 : 1m*(v(an) - settled(v(vrefn), v(vcm)))'
+bap ap 0 i='time > 0 ? 0 : 1m*(v(ap) - settled(v(vrefp), v(vcm)))'
+bbn bn 0 i='time > 0 ? 0 : 1m*(v(bn) - settled(v(vrefn), v(vcm)))'
+bbp bp 0 i='time > 0 ? 0 : 1m*(v(bp) - settled(v(vrefp), v(vcm)))'
 bba vba 0 i='time > 0 ? 0 : 1m*(v(vba) - v(outn))'
 bbb vbb 0 i='time > 0 ? 0 : 1m*(v(vbb) - v(outp))'
 bcm ncmfb 0 i='time > 0 ? 0 : 1m*(v(ncmfb) - v(nbias) - 0.5*(v(outp) + v(outn)) + v(vcm))'

@@ -16,8 +16,10 @@ def run_file(bench, name):
     return RUNS / f"denmur.sim.{bench}" / "spec" / bench / "tt" / name
 
 
-def footer(figure, bench):
+def save(figure, bench, name):
     figure.text(0.01, 0.01, f"Schematic, tt. Run: signoff sim signoff/denmur.toml {bench} --corner tt. Drawn by denmur/plots.py.", fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(PLOTS / name, dpi=100)
 
 
 def gain_plot():
@@ -29,9 +31,7 @@ def gain_plot():
     axes.set_ylabel("gain from the pins (dB)")
     axes.set_ylim(0, 22)
     axes.grid(True, which="both", color="0.85")
-    footer(figure, "ac")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(PLOTS / "ac_gain.png", dpi=100)
+    save(figure, "ac", "ac_gain.png")
 
 
 def capture_plot():
@@ -43,9 +43,7 @@ def capture_plot():
     axes.set_ylabel("differential voltage (mV)")
     axes.legend(loc="upper right", fontsize=8)
     axes.grid(True, color="0.85")
-    footer(figure, "capture")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(PLOTS / "capture.png", dpi=100)
+    save(figure, "capture", "capture.png")
 
 
 def testmode_plot():
@@ -55,9 +53,7 @@ def testmode_plot():
     axes.set_xlabel("time (ms)")
     axes.set_ylabel("outp - outn (mV)")
     axes.grid(True, color="0.85")
-    footer(figure, "testmode")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
-    figure.savefig(PLOTS / "testmode.png", dpi=100)
+    save(figure, "testmode", "testmode.png")
 
 
 def main():
