@@ -1,25 +1,49 @@
 PYTHON ?= python3
 IVERILOG ?= iverilog
+MAGIC ?= magic
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/denmur.toml
 
 RTL := rtl/fbctl.sv rtl/fbctl_cosim.sv
+DRAWN := ota cmfb
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all build sim test pytest signoff plots clean
+.PHONY: all setup build layout sim test pytest signoff plots crossings clean
 
 all: build
 
-build: build/fbctl.vvp
+# PYTHON PACKAGES
+# Installed once into the running Python, with the test extra, so that a fresh
+# checkout needs no other set-up step.
+setup: build/.setup
+
+build/.setup: pyproject.toml
+	@mkdir -p build
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
+	@touch $@
+
+build: build/fbctl.vvp layout
 
 build/fbctl.vvp: $(RTL)
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
 
-sim: build
+# LAYOUT
+# Each script runs in build/layout, where Magic leaves its generated device cells,
+# and writes CELL.gds there.
+layout: $(DRAWN:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) ../../$< </dev/null >$*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ || { echo "$@ was not written"; tail -20 build/layout/$*.log; exit 1; }
+
+sim: setup build
 	signoff sim $(CONFIG) capture --corner tt
 
-test: build pytest signoff
+test: setup build pytest signoff
 
-pytest:
+pytest: setup
 	$(PYTHON) -m pytest -q tests
 
 signoff: build
@@ -28,12 +52,30 @@ signoff: build
 	  signoff run $$config || exit 1; \
 	done
 
+# CROSSINGS
+# Each block's shortest bench at the crossings of the ranges, outside CI. Benches run
+# side by side and corners one after another, because a bench's runs share one folder.
+CROSSINGS := ss_1v62_m20 ff_1v62_70 sf_1v62_m20 sf_1v98_70 fs_1v62_m20 fs_1v98_70 ss_rc_low ff_rc_high
+CROSSING_BENCHES := ac noise stab startup inject capture testmode
+
+crossings: setup build
+	@rm -rf build/crossings && mkdir -p build/crossings
+	@for bench in $(CROSSING_BENCHES); do \
+	  ( for corner in $(CROSSINGS); do \
+	      signoff sim bench/crossings.toml $$bench --corner $$corner >build/crossings/$$bench-$$corner.log 2>&1; \
+	      mkdir -p build/crossings/$$bench-$$corner; \
+	      cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench-$$corner/ 2>/dev/null; \
+	    done ) & \
+	done; wait
+	$(PYTHON) -m denmur.crossings build/crossings bench/crossings.toml "$(CROSSINGS)" "$(CROSSING_BENCHES)" doc/crossings.md
+
 # Datasheet plots, from typical-corner runs of the benches they show.
-plots: build
+plots: setup build
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) capture --corner tt
 	signoff sim $(CONFIG) testmode --corner tt
 	$(PYTHON) -m denmur.plots
+	$(PYTHON) -m denmur.layout_plot $(DRAWN)
 
 clean:
 	rm -rf build

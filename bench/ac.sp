@@ -44,11 +44,13 @@ let ntail_vds_mv = ntail_vds*1000
 let swing_up_mv = swing_up*1000
 let swing_down_mv = swing_down*1000
 let out_cm_mv = (0.5*(v(outp) + v(outn)) - v(vcm))*1000
+let out_offset_mv = (v(outp) - v(outn))*1000
 echo "ptail_vds_mv = $&ptail_vds_mv"
 echo "ntail_vds_mv = $&ntail_vds_mv"
 echo "swing_up_mv = $&swing_up_mv"
 echo "swing_down_mv = $&swing_down_mv"
 echo "out_cm_error_mv = $&out_cm_mv"
+echo "out_offset_mv = $&out_offset_mv"
 let tail_vds_min_mv = min(ptail_vds_mv, ntail_vds_mv)
 let swing_min_mv = min(swing_up_mv, swing_down_mv)
 echo "tail_vds_min_mv = $&tail_vds_min_mv"

@@ -14,10 +14,12 @@ vclk clksrc 0 pulse(0 {vdd} 20u 5n 5n 31.245u 62.5u)
 rclk clksrc clk 1k
 
 * CONTROLLER
-* Normal mode from reset: the first injection comes hundreds of cycles after
-* the end of this run, so the inject bench carries the inject path.
-.model fbctl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/fbctl.vvp"]
-.model to_logic adc_bridge in_low={0.3*vdig} in_high={0.7*vdig}
+* Normal mode. The bench compiles fbctl with a first count of 48 cycles into its
+* run folder, so one injection falls near 3 ms, inside the gain window.
+.model fbctl_model d_cosim simulation="ivlng" sim_args=["fbctl_capture.vvp"]
+* A single threshold: a band between in_low and in_high gives fbctl an unknown clk
+* level, and 0 to x to 1 counts as two rising edges.
+.model to_logic adc_bridge in_low={0.5*vdig} in_high={0.5*vdig}
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
 vrst rstsrc 0 pwl(0 0 10u 0 10.005u {vdig})
 vtest testsrc 0 0
@@ -42,12 +44,15 @@ cloadp outp 0 1p
 cloadn outn 0 1p
 
 .control
-save v(inp) v(inn) v(outp) v(outn)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.phi) v(vdda)
+shell iverilog -g2012 -P fbctl_cosim.FIRST_COUNT=48 -o fbctl_capture.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
 tran 0.5u 5m 0 2u
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
+let phi = v(xdut.phi)
+let supply = v(vdda)
 set wr_singlescale
 set wr_vecnames
-wrdata capture.txt vid vod
+wrdata capture.txt vid vod phi supply
 .endc
 .end

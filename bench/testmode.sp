@@ -15,7 +15,9 @@ rclk clksrc clk 1k
 
 * CONTROLLER
 .model fbctl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/fbctl.vvp"]
-.model to_logic adc_bridge in_low={0.3*vdig} in_high={0.7*vdig}
+* A single threshold: a band between in_low and in_high gives fbctl an unknown clk
+* level, and 0 to x to 1 counts as two rising edges.
+.model to_logic adc_bridge in_low={0.5*vdig} in_high={0.5*vdig}
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
 vrst rstsrc 0 pwl(0 0 10u 0 10.005u {vdig})
 vtest testsrc 0 {vdig}

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from .pulses import rising_edges
 from .waves import MeasurementError, main, read_table
 
 
@@ -30,11 +31,22 @@ def gain(time, stimulus, response, frequency, start, stop):
     return 20 * math.log10(abs(ratio)), math.degrees(math.atan2(ratio.imag, ratio.real))
 
 
+def injections(time, phi, supply, start, stop):
+    """Times of the phi pulses inside [start, stop]; a run without one has not used the inject path."""
+    pulses = rising_edges(time, phi, float(np.max(supply)) / 2)
+    inside = pulses[(pulses >= start) & (pulses <= stop)]
+    if len(inside) == 0:
+        raise MeasurementError(f"no injection between {start:g} and {stop:g} s")
+    return inside
+
+
 def measure(folder):
-    table = read_table(folder / "capture.txt", ["time", "vid", "vod"])
+    table = read_table(folder / "capture.txt", ["time", "vid", "vod", "phi", "supply"])
     # Four whole periods at the end of the run, after the start-up transient.
-    gain_db, phase_deg = gain(table["time"], table["vid"], table["vod"], 1e3, 1e-3, 5e-3)
-    return {"gain_db": gain_db, "phase_deg": phase_deg}
+    start, stop = 1e-3, 5e-3
+    gain_db, phase_deg = gain(table["time"], table["vid"], table["vod"], 1e3, start, stop)
+    moments = injections(table["time"], table["phi"], table["supply"], start, stop)
+    return {"gain_db": gain_db, "phase_deg": phase_deg, "injections": len(moments), "inject_ms": moments[0] * 1e3}
 
 
 if __name__ == "__main__":

@@ -6,7 +6,8 @@ module fbctl #(
   parameter int FRACTION_BITS = 10,             // DSM full scale is 2**FRACTION_BITS
   parameter int DSM_INPUT = 554,                // share of X2 choices, in units of full scale / 1024
   parameter int DITHER_SHIFT = 0,               // dither spans +-FS/2 >> DITHER_SHIFT
-  parameter logic [9:0] LFSR_SEED = 10'h2a5
+  parameter logic [9:0] LFSR_SEED = 10'h2a5,
+  parameter int FIRST_COUNT = X1                // cycles from reset to the first injection
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -38,7 +39,7 @@ module fbctl #(
   // COUNTER AND INJECT
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      count <= COUNT_BITS'(X1 - 1);
+      count <= COUNT_BITS'(FIRST_COUNT - 1);
       inject <= 1'b0;
       lfsr <= LFSR_SEED;
       error1 <= '0;

@@ -58,7 +58,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "capture.txt").write_text("time vid vod\n0 1 2\n1e-6 x 3\n")
+    (tmp_path / "capture.txt").write_text("time vid vod phi supply\n0 1 2 0 1.8\n1e-6 x 3 0 1.8\n")
     with pytest.raises(MeasurementError, match="not a number"):
         measure(tmp_path)
 
@@ -69,8 +69,45 @@ def test_missing_column_fails(tmp_path):
         measure(tmp_path)
 
 
+def phi_pulses(time, starts, width=31e-6, high=1.8):
+    signal = np.zeros_like(time)
+    for start in starts:
+        signal[(time >= start) & (time < start + width)] = high
+    return signal
+
+
+def write_capture(folder, time, phi):
+    rows = np.column_stack([time, 1e-3 * np.sin(2 * math.pi * 1e3 * time), 8e-3 * np.sin(2 * math.pi * 1e3 * time),
+                            phi, np.full_like(time, 1.8)])
+    np.savetxt(folder / "capture.txt", rows, header="time vid vod phi supply", comments="")
+
+
 def test_whole_file(tmp_path):
     time = clocked_time()
-    rows = np.column_stack([time, 1e-3 * np.sin(2 * math.pi * 1e3 * time), 8e-3 * np.sin(2 * math.pi * 1e3 * time)])
-    np.savetxt(tmp_path / "capture.txt", rows, header="time vid vod", comments="")
-    assert measure(tmp_path)["gain_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
+    write_capture(tmp_path, time, phi_pulses(time, [2.99e-3]))
+    figures = measure(tmp_path)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(8), abs=0.02)
+    assert figures["injections"] == 1
+    assert figures["inject_ms"] == pytest.approx(2.99, abs=0.003)
+
+
+def test_first_injection_in_the_window_is_reported(tmp_path):
+    time = clocked_time()
+    write_capture(tmp_path, time, phi_pulses(time, [0.5e-3, 3.5e-3, 2.1e-3]))
+    figures = measure(tmp_path)
+    assert figures["injections"] == 2
+    assert figures["inject_ms"] == pytest.approx(2.1, abs=0.003)
+
+
+def test_run_without_injection_fails(tmp_path):
+    time = clocked_time()
+    write_capture(tmp_path, time, np.zeros_like(time))
+    with pytest.raises(MeasurementError, match="no injection"):
+        measure(tmp_path)
+
+
+def test_injection_before_the_window_fails(tmp_path):
+    time = clocked_time()
+    write_capture(tmp_path, time, phi_pulses(time, [0.4e-3]))
+    with pytest.raises(MeasurementError, match="no injection"):
+        measure(tmp_path)

@@ -1,0 +1,68 @@
+import pytest
+
+from denmur.crossings import collect, markdown, read_sim_table, row_names
+from denmur.waves import MeasurementError
+
+HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
+NOISE = "input-referred noise, 20 Hz to 10 kHz"
+
+
+def write_table(folder, bench, corner, lines):
+    path = folder / f"{bench}-{corner}"
+    path.mkdir(parents=True)
+    (path / "table.md").write_text(HEADER + "".join(lines))
+
+
+def write_config(folder):
+    (folder / "limits.toml").write_text(
+        f'[[spec]]\nname = "noise"\nabout = "{NOISE}"\n\n[[spec]]\nname = "noise_stretch"\nabout = "{NOISE}"\n')
+    (folder / "config.toml").write_text(
+        f'include = "{folder / "limits.toml"}"\n\n[[spec]]\nname = "startup"\nabout = "bias settling"\n')
+    return folder / "config.toml"
+
+
+def test_table_is_read_by_column(tmp_path):
+    write_table(tmp_path, "noise", "hot", [f"| {NOISE} | at most 15 | 8.56 | uVrms | hot | 8.56 | 8.56 | met on the schematic |\n"])
+    (row,) = read_sim_table(tmp_path / "noise-hot" / "table.md")
+    assert row["Worst"] == "8.56" and row["Limit"] == "at most 15" and row["Status"].startswith("met")
+
+
+def test_shared_description_keeps_configuration_order(tmp_path):
+    names = row_names(write_config(tmp_path))
+    assert names[NOISE] == ["noise", "noise_stretch"]
+    write_table(tmp_path, "noise", "hot", [
+        f"| {NOISE} | at most 15 | 16.2 | uVrms | hot | 16.2 | 16.2 | missed on the schematic |\n",
+        f"| {NOISE} | at most 10 | 16.2 | uVrms | hot | 16.2 | 16.2 | missed on the schematic (stretch) |\n"])
+    write_table(tmp_path, "noise", "cold", [
+        f"| {NOISE} | at most 15 | 7.1 | uVrms | cold | 7.1 | 7.1 | met on the schematic |\n",
+        f"| {NOISE} | at most 10 | 7.1 | uVrms | cold | 7.1 | 7.1 | met on the schematic (stretch) |\n"])
+    cells = collect(tmp_path, ["cold", "hot"], ["noise"], names)
+    assert cells["noise"]["limit"] == "at most 15 uVrms"
+    assert cells["noise_stretch"]["limit"] == "at most 10 uVrms"
+    assert cells["noise"]["cold"] == "7.1"
+    assert cells["noise"]["hot"].startswith("**16.2**")
+    text = markdown(cells, ["cold", "hot"], "make crossings")
+    assert "| noise | at most 15 uVrms | 7.1 | **16.2** (missed on the schematic) |" in text
+
+
+def test_missing_run_is_marked(tmp_path):
+    names = row_names(write_config(tmp_path))
+    cells = collect(tmp_path, ["cold"], ["startup"], names)
+    assert cells["startup"]["cold"] == "no run"
+
+
+def test_unknown_row_fails(tmp_path):
+    names = row_names(write_config(tmp_path))
+    write_table(tmp_path, "stab", "cold", ["| phase margin | at least 60 | 88 | deg | cold | 88 | 88 | met on the schematic |\n"])
+    with pytest.raises(MeasurementError, match="no row of the configuration"):
+        collect(tmp_path, ["cold"], ["stab"], names)
+
+
+def test_garbled_table_fails(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text("| Row | Value |\n|---|---|\n| noise | 8 |\n")
+    with pytest.raises(MeasurementError, match="header"):
+        read_sim_table(path)
+    path.write_text(HEADER + "| noise | at most 15 | 8 |\n")
+    with pytest.raises(MeasurementError, match="3 cells"):
+        read_sim_table(path)
