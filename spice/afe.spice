@@ -16,7 +16,9 @@ xcore inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vre
 xota an ap bn bp outp outn ncmfb nbias pbias ncas pcas vdda vssa ota
 xbias nbias pbias ncas pcas vrefn vrefp vdda vssa bias
 xcmfb outp outn ncmfb vcm nbias ph1 ph1b ph2 ph2b vdda vssa cmfb
-xsaf outp outn vba vbb an ap bn bp vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib vdda vssa saf
+* The saf's bottom-plate switches run on ph2, so each bottom plate moves to its
+* reference in every ph2 and the resting top plate stays near its gate.
+xsaf outp outn vba vbb an ap bn bp vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib ph2 ph2b vdda vssa saf
 xclkgen clk inject ph1 ph1b ph2 ph2b phi phib vdda vssa clkgen
 
 * Cin and Cf are built from one 1 pF unit (22.21 um square, edge term included),

@@ -52,7 +52,7 @@ Cgbn bn rnsrc 9p
 Cgap ap rpsrc 9p
 Cgbp bp rpsrc 9p
 
-Xsaf outp outn vba vbb an ap bn bp vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib vdda vssa saf
+Xsaf outp outn vba vbb an ap bn bp vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib ph2 ph2b vdda vssa saf
 
 .ic v(an)={vrefn} v(bn)={vrefn} v(ap)={vrefp} v(bp)={vrefp}
 + v(vba)={vdd/2+dcm+xa} v(vbb)={vdd/2+dcm} v(xclkgen.held)={vdd}
