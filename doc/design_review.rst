@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the kit's models and by hand
 calculation. Each row below is a case that breaks the plan as first written, what we changed, and
-the bench or run that now covers it. Rows 9 and 10 came from a second reading of the plan. Where a
+the bench or run that now covers it. Rows 9 and 10 came from a second reading of the plan, and rows 11
+to 15 from a review of the first cut as built (its netlists, benches, waveforms and controller). Where a
 covering test belongs to a part that is not built yet, the row says so and the part is on the
 pending list (signoff/pending).
 
@@ -64,8 +65,8 @@ pending list (signoff/pending).
      - moderate
      - Minimal node-side diffusions on the inject switches, NMOS and PMOS leakage balanced at
        70 C, 10 fA net per gate node as the budget, and leakage runs at gmin = 1e-15.
-     - bench/blocks/saf_leak.sp (block run outside sign-off). The model's leakage terms are not
-       built yet.
+     - leakage bench at every corner (row gate_leakage_shift, at most 60 mV), and
+       bench/blocks/saf_leak.sp outside sign-off. The model's leakage terms are not built yet.
    * - 7
      - The capture run holds 80 clock cycles and the first normal-mode injection comes hundreds of
        cycles after reset, so capture never uses the inject path.
@@ -100,3 +101,45 @@ pending list (signoff/pending).
        vrefp so that the settled gates land where the replicas intend.
      - ac, noise and stab benches (hold state) and capture, testmode and inject (settled start).
        The leakage part is not covered yet: it needs the model's leakage term.
+   * - 11
+     - The landed pacing (x1 = 953, x2 = 1033, input 554/1024) has a mean rate of 16.06 Hz. A
+       sequence model of the loop gives 147 mV peak to peak over eight phases for a tone at 2 fb
+       (32.12 Hz) and 132 mV at 3 fb, because the DSM keeps the injections within a few counts of a
+       uniform grid and shapes its own dither the same way.
+     - serious
+     - A mean interval of exactly 1000 cycles, so the 32 Hz tone sits on 2 fb, and a slow zero-mean
+       modulation of the DSM input chosen on the model.
+     - Not built yet: the model row phase_offset at 32 Hz and a model test in which the landed
+       pacing fails at 2 fb.
+   * - 12
+     - Two counts lock wherever f x1 / fs and f x2 / fs are both near whole numbers, whatever the DSM
+       picks. With x1 = 809 and x2 = 1193 a 120 Hz tone gives about 50 mV.
+     - serious
+     - Screen the pair for such tones from 20 Hz to 10 kHz, sweep the model around each, and name
+       any tone that still misses in the datasheet.
+     - Not built yet: a unit test of the screen at 120 Hz for (809, 1193) and the recorded model
+       sweep.
+   * - 13
+     - The phase offset depends on chance and on the reset state. Over 64 s even random pacing fails
+       one seed in five at 32 Hz.
+     - serious
+     - Average over 400 s and take the worst over eight start states as well as eight phases.
+     - Not built yet: the model row phase_offset and the spread over start states.
+   * - 14
+     - With the Cc bottom plates moved in every ph2, the resting top plate follows vb, and a 150 mV
+       trough could bring the NMOS inject switch near turn-on when hot.
+     - moderate
+     - Both timings were simulated. The every-ph2 timing adds under 0.001 fA at every gate node,
+       supply and level of vb against the inject-only timing, so it stays (design note on the saf
+       bottom-plate timing).
+     - bench/blocks/saf_leak.sp at ff, 1.62 and 1.98 V, 70 C, gmin 1e-15, vb at vcm and 150 mV
+       either side, both timings (outside sign-off). The leakage bench gives the gate shift from
+       leakage at every corner (row gate_leakage_shift).
+   * - 15
+     - The capture run had no injection in its 5 ms, so an injection glitch during audio would go
+       unseen.
+     - moderate
+     - The capture bench compiles fbctl with a first count of 48 cycles, so one normal-mode
+       injection falls near 3 ms, inside the gain window. Its post script prints the instant and
+       fails where there is none.
+     - capture rows capture_typical and capture at every corner, with inject_ms printed.
