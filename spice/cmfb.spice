@@ -22,23 +22,6 @@ xs2p_ref botp vcm ph2 ph2b vdda vssa cmfb_switch
 xs2p_top topp nbias ph2 ph2b vdda vssa cmfb_switch
 xs2n_ref botn vcm ph2 ph2b vdda vssa cmfb_switch
 xs2n_top topn nbias ph2 ph2b vdda vssa cmfb_switch
-
-* ESTIMATED PARASITICS
-* Estimates that the layout will replace: MIM bottom plate to substrate at 5% of
-* each capacitor, and the wiring of each node.
-cbp_c1p outp vssa 5f
-cbp_c1n outn vssa 5f
-cbp_c2p botp vssa 2.5f
-cbp_c2n botn vssa 2.5f
-cw_outp outp vssa 2f
-cw_outn outn vssa 2f
-cw_botp botp vssa 1f
-cw_botn botn vssa 1f
-cw_topp topp vssa 1f
-cw_topn topn vssa 1f
-cw_ncmfb ncmfb vssa 4f
-cw_nbias nbias vssa 2f
-cw_vcm vcm vssa 2f
 .ends cmfb
 
 .subckt cmfb_switch a b on onb vdda vssa
