@@ -19,18 +19,37 @@ vp ap 0 pwl(0 0 10u {vdd-0.8})
 vout out 0 pwl(0 0 10u {vdd/2})
 
 .control
-save all @m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id]
-+ @m.xbias.xmpn.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmnp.msky130_fd_pr__nfet_01v8[id]
+save all @m.xbias.xmpm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpr1.msky130_fd_pr__pfet_01v8_lvt[id]
++ @m.xbias.xmpn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmnp1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp2.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp4.msky130_fd_pr__nfet_01v8[id]
++ @m.xbias.xmnp5.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp6.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp7.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp8.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp9.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp10.msky130_fd_pr__nfet_01v8[id]
++ @m.xbias.xmnp11.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp12.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp13.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp14.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp15.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp16.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xms.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmpd.msky130_fd_pr__nfet_01v8[id]
 + @m.xota.xmtn.msky130_fd_pr__nfet_01v8[id] @m.xota.xmtc.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 300u 0 1u
 
 * VALUES AT THE END OF THE RUN
 let n = length(time) - 1
-let core_left_na = 1e9*@m.xbias.xmp1.msky130_fd_pr__pfet_01v8_lvt[id][n]
-let core_right_na = 1e9*@m.xbias.xmp2.msky130_fd_pr__pfet_01v8_lvt[id][n]
-let nref_na = 1e9*@m.xbias.xmpn.msky130_fd_pr__pfet_01v8_lvt[id][n]
-let pref_na = 1e9*@m.xbias.xmnp.msky130_fd_pr__nfet_01v8[id][n]
+let core_left_na = 1e9*@m.xbias.xmpm1.msky130_fd_pr__pfet_01v8_lvt[id][n]
+let core_right_na = 1e9*@m.xbias.xmpr1.msky130_fd_pr__pfet_01v8_lvt[id][n]
+let nref_na = 1e9*@m.xbias.xmpn1.msky130_fd_pr__pfet_01v8_lvt[id][n]
+* The PMOS ladder sink is 16 separate units.
+let pref_na = 0
+let pref_na = pref_na + 1e9*@m.xbias.xmnp1.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp2.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp3.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp4.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp5.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp6.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp7.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp8.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp9.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp10.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp11.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp12.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp13.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp14.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp15.msky130_fd_pr__nfet_01v8[id][n]
+let pref_na = pref_na + 1e9*@m.xbias.xmnp16.msky130_fd_pr__nfet_01v8[id][n]
 let startup_pa = 1e12*@m.xbias.xms.msky130_fd_pr__nfet_01v8[id][n]
 let kick_v = v(xbias.kick)[n]
 let bias_total_na = 1e9*i(vbias_sense)[n]
