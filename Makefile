@@ -55,8 +55,9 @@ signoff: build
 # CROSSINGS
 # Each block's shortest bench at the crossings of the ranges, outside CI. Benches run
 # side by side and corners one after another, because a bench's runs share one folder.
-CROSSINGS := ss_1v62_m20 ff_1v62_70 sf_1v62_m20 sf_1v98_70 fs_1v62_m20 fs_1v98_70 ss_rc_low ff_rc_high
-CROSSING_BENCHES := ac noise stab startup inject capture testmode
+# The sign-off corners come first in the table, for comparison.
+CROSSINGS := tt ss_cold ff_hot ss_1v62_m20 ff_1v62_70 sf_1v62_m20 sf_1v98_70 fs_1v62_m20 fs_1v98_70 ss_rc_low ff_rc_high
+CROSSING_BENCHES := ac noise stab startup inject leakage power capture testmode
 
 crossings: setup build
 	@rm -rf build/crossings && mkdir -p build/crossings
