@@ -146,7 +146,7 @@ cwsp sp vssa 10f
 cwpref pref vssa 20f
 cwnref nref vssa 20f
 cwnfeed nfeed vssa 5f
-cwinject inject vssa 5f
+cwassist assist vssa 5f
 cwsnp snp vssa 10f
 cbrefp vdda vssa 50f $ crefp bottom plate
 cbst vdda vssa 5f $ cst bottom plate
