@@ -66,3 +66,10 @@ def test_garbled_table_fails(tmp_path):
     path.write_text(HEADER + "| noise | at most 15 | 8 |\n")
     with pytest.raises(MeasurementError, match="3 cells"):
         read_sim_table(path)
+
+
+def test_escaped_pipe_stays_in_its_cell(tmp_path):
+    path = tmp_path / "table.md"
+    path.write_text(HEADER + "| shift \\|I\\| / (fb Cc) | at most 60 | 5.86 | mV | tt | 5.86 | 5.86 | met on the schematic |\n")
+    (row,) = read_sim_table(path)
+    assert row["Row"] == "shift |I| / (fb Cc)" and row["Worst"] == "5.86"

@@ -28,33 +28,53 @@ corner to about 25 Hz for production test.
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet), from the run
-`signoff run signoff/denmur.toml` at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C)
-and ff_hot (ff, 1.98 V, 70 C). The whole-circuit rows run every analog block as transistors and
-fbctl in Icarus through ngspice's d_cosim.
+The OTA and the CMFB are drawn in Magic (layout/) and every bench simulates them extracted,
+capacitance only. The bias, saf and clkgen are simulated from their schematics with estimated wire
+loads, so a figure marked "extracted core" comes from the extracted OTA and CMFB with the other
+blocks as schematics. The figures below are from `make crossings`, which runs `signoff sim` on each
+bench at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 70 C);
+`signoff run signoff/denmur.toml` runs the same decks with the same seeds. The whole-circuit rows run
+every analog block as transistors and fbctl in Icarus through ngspice's d_cosim.
 
-| Figure | Limit | tt | ss_cold | ff_hot | Bench |
+| Figure | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| Gain at 1 kHz from the pins, feedback holding | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.05 | ac |
-| Gain under mismatch, 30 samples | 17.5 to 18.5 dB | 18.035 to 18.049 | | | ac |
-| Upper -3 dB frequency, 1 pF per output | at least 20 kHz | 143.5 | 121.7 | 173.6 | ac |
-| Input-referred noise, 20 Hz to 10 kHz (.noise estimate, hold state) | at most 15 uVrms (stretch 10) | 8.13 | 7.76 | 8.44 | noise |
-| Noise referred to the MEMS source (not a row) | | 15.5 | 15.2 | 15.6 | noise |
-| Analog power | at most 5 uW at tt | 2.94 | | | power |
-| Gain of a 1 kHz tone of about 5 mV at the pins, 5 ms whole-circuit transient, normal mode | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture |
-| Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.14 | 7.11 | 7.76 | testmode |
-| Phi pulses per inject event, short counts | exactly 1 | 1 | 1 | 1 | inject |
-| Differential loop phase margin | at least 60 deg | 88.5 | 89.0 | 88.5 | stab |
-| Common-mode loop phase margin | at least 45 deg | 89.8 | 89.9 | 89.6 | stab |
-| Bias settling after supply ramps of 10 us and 1 ms | at most 500 us | 1.2 | 21.0 | 1.1 | startup |
-| Least tail Vds, gates moved 60 mV either way for leakage | at least 150 mV | 218 | 165 | 268 | ac |
-| Least output swing before a cascode leaves saturation, same gate moves | at least 150 mV | 316 | 316 | 319 | ac |
+| Gain at 1 kHz from the pins, feedback holding | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | ac, extracted core |
+| Gain under mismatch, 30 samples | 17.5 to 18.5 dB | 18.038 to 18.044 | 18.038 to 18.043 | 18.039 to 18.044 | ac, extracted core |
+| Upper -3 dB frequency, 1 pF per output | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted core |
+| Input-referred noise, 20 Hz to 10 kHz (.noise estimate, hold state) | at most 15 uVrms (stretch 10) | 8.12 | 7.81 | 8.39 | noise, extracted core |
+| Noise referred to the MEMS source (not a row) | | 15.4 | 15.3 | 15.5 | noise, extracted core |
+| Analog power | at most 5 uW at tt | 3.32 | | | power, extracted core |
+| Gain of a 1 kHz tone of about 5 mV at the pins, 5 ms whole-circuit transient, normal mode, one injection at 2.99 ms | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted core |
+| Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.18 | 7.11 | 7.91 | testmode, extracted core |
+| Phi pulses per inject event, short counts | exactly 1 | 1 | 1 | 1 | inject, extracted core |
+| Differential loop phase margin | at least 60 deg | 88.3 | 88.9 | 88.3 | stab, extracted core |
+| Common-mode loop phase margin | at least 45 deg | 90.0 | 89.8 | 89.9 | stab, extracted core |
+| Bias settling after supply ramps of 10 us and 1 ms | at most 500 us | 10.2 | 34.2 | 9.7 | startup, extracted OTA |
+| Least tail Vds, gates moved 60 mV either way for leakage | at least 150 mV | 237 | 182 | 288 | ac, extracted core |
+| The same, worst of 30 mismatch samples | at least 150 mV | 221 | 167 | 272 | ac, extracted core |
+| Least output swing before a cascode leaves saturation, same gate moves | at least 150 mV | 311 | 297 | 326 | ac, extracted core |
+| The same, worst of 30 mismatch samples | at least 150 mV | 295 | 282 | 310 | ac, extracted core |
+| Worst gate shift from junction leakage, gmin 1e-15 | at most 60 mV | 5.9 | 3.7 | 40.6 | leakage, schematic |
+| Differential output offset, hold state, 30 samples (not a row) | | -1.45 to +1.42 | -1.41 to +1.39 | -1.47 to +1.43 | ac, extracted core |
+| OTA loop gain at 1 kHz in the front end's feedback | at least 23.5 dB | 42.9 | 41.0 | 44.7 | ota_block, extracted OTA |
+| Output common mode 47 cycles after a 100 mV start | within 10 mV | -5.1 | -1.4 | -4.6 | cmfb settle, extracted CMFB |
+| OTA area, bounding box | | 1864.2 um2 | | | signoff/ota.toml |
+| CMFB area, bounding box | | 424.2 um2 | | | signoff/cmfb.toml |
 
-The curves and the block figures are in the datasheet (doc/datasheet.md).
+The OTA and CMFB rows come from their own configurations (signoff/ota.toml and signoff/cmfb.toml),
+which also run DRC, LVS and extraction. The last four project rows (the mismatch headroom rows and
+the leakage shift) are the project's own, beside the specification's. The curves, the layout and the
+block figures are in the datasheet (doc/datasheet.md), and every bench at eight crossings of the
+ranges is in doc/crossings.md.
+
+When the layouts replaced the wire-load estimates (ac and noise benches at the three corners, the
+other blocks unchanged), the gain moved by under 0.01 dB, the bandwidth by -3.5 to +6.3 kHz and the
+noise by under 0.03 uVrms. The redrawn bias (doc/failures,
+bias reference mismatch) moved the power from 2.94 to 3.32 uW and cut the tail Vds spread under
+mismatch from 42 to 6 mV.
 
 The model rows (high-pass corner, test-mode settling, phase offset, model agreement), the
-controller's bench and flow, and the layout are not built yet. They are listed, with every other
-open item, in signoff/pending, which CI prints.
+controller's bench and flow, and the other open items are listed in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -73,8 +93,10 @@ open item, in signoff/pending, which CI prints.
 
 ph1 is the high phase of clk and ph2 the low phase, separated by a non-overlap gap of 36 to 60 ns over the corners (clkgen block bench, schematic).
 In ph1 each Cs samples its output and each Cc is charged between its averaged node and vcm. In ph2
-Cs shares its charge with Cavg, and the Cc bottom plates move to their gate references (on every
-ph2, which departs from the architecture; see doc/saf-phases.md). fbctl
+Cs shares its charge with Cavg, and the Cc bottom plates move to their gate references on every
+ph2. The alternative, moving them only in an inject phase, leaks no less: a leakage run of both
+timings at ff, 70 C and both supplies differed by under 0.001 fA at every gate node with vb at vcm
+and 150 mV either side (bench/blocks/saf_leak.sp, schematic; doc/saf-phases.md). fbctl
 changes inject only on the rising edge of clk (or while rst_n is low), and clkgen latches it
 during ph1, so phi is high for exactly one ph2 after each inject event. In that phase the Cc top
 plates connect to the gate nodes, and each gate settles where vgate - vref equals vb - vcm, moved
@@ -88,15 +110,22 @@ about a minute.
 
 ## Building and testing
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog, the SKY130 PDK under $PDK_ROOT,
-Python 3 with numpy, and `signoff`, the project's sign-off command. The last line of a
-`signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
-failing item is on the pending list.
+The project needs ngspice 45 with d_cosim and Icarus Verilog, Magic and Netgen, the SKY130 PDK under
+$PDK_ROOT, Python 3, and `signoff`, the project's sign-off command. The last line of a `signoff run`
+is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
+the pending list (signoff/pending).
 
     make sim     # capture bench at the typical corner; prints the gain
     make test    # pytest, then signoff run on each configuration in signoff/
 
-.ci/run installs the Python packages and calls `make test`.
+Both targets set themselves up. `make setup` installs this package with its test extra (numpy,
+pytest) into the running Python once, and the build draws the OTA and the CMFB into build/layout
+with Magic and compiles the controller for d_cosim. .ci/run checks the tools and calls `make test`.
+
+Two make targets run outside CI, and their results are committed:
+
+    make crossings   # each block's shortest bench at the crossings of the ranges -> doc/crossings.md
+    make plots       # datasheet curves and layout pictures -> doc/plots, after pip install '.[plot]'
 
 ## Layout of the repository
 
@@ -104,8 +133,9 @@ failing item is on the pending list.
 |---|---|
 | spice/ | one leaf a file (ota, cmfb, saf, bias, clkgen) and the top level afe |
 | rtl/ | fbctl and its d_cosim wrapper |
-| bench/ | sign-off decks, hold-state and MEMS includes, block benches in bench/blocks |
+| layout/ | Magic scripts that draw the OTA and the CMFB from the kit's device generators |
+| bench/ | sign-off decks, hold-state and MEMS includes, the crossings configuration, block benches in bench/blocks |
 | denmur/ | measurement scripts run after the decks, and the plot script |
-| signoff/ | configuration, the copied limits, the pending list |
-| tests/ | pytest of the measurement scripts |
+| signoff/ | configurations (the front end, and the drawn ota and cmfb), the copied limits, the pending list |
+| tests/ | pytest of the measurement scripts, and the planted faults in tests/faults |
 | doc/ | design review, design notes on failures met, plots |
