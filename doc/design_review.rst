@@ -37,7 +37,8 @@ pending list (signoff/pending).
        operating point at every corner, and the rows tail_headroom and output_window hold them
        with the gates moved 60 mV either way, at every corner and in every one of 30 mismatch
        samples. `make crossings` runs every bench at eight crossings of the ranges (doc/crossings.md);
-       the output window under mismatch at ff, 1.62 V, 70 C is listed in signoff/pending.
+       the output window under mismatch at ff, 1.62 V, 70 C and the leakage deck at fs, 1.62 V,
+       -20 C are listed in signoff/pending.
    * - 3
      - A second-order DSM whose input sits near 1/2 falls into the idle pattern 0101, so a 32 Hz
        tone is sampled at fixed phases and leaves 15 to 130 mV of phase-dependent offset.

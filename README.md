@@ -61,7 +61,8 @@ every analog block as transistors and fbctl in Icarus through ngspice's d_cosim.
 | OTA area, bounding box | | 1864.2 um2 | | | signoff/ota.toml |
 | CMFB area, bounding box | | 424.2 um2 | | | signoff/cmfb.toml |
 
-The OTA and CMFB rows come from their own configurations (signoff/ota.toml and signoff/cmfb.toml),
+`signoff run` judges the mismatch rows at tt, and `make crossings` runs them at every corner of the
+table. The OTA and CMFB rows come from their own configurations (signoff/ota.toml and signoff/cmfb.toml),
 which also run DRC, LVS and extraction. The last four project rows (the mismatch headroom rows and
 the leakage shift) are the project's own, beside the specification's. The curves, the layout and the
 block figures are in the datasheet (doc/datasheet.md), and every bench at eight crossings of the
