@@ -35,32 +35,28 @@ def read_sim_table(path):
     return rows
 
 
+def specs(config):
+    """Every [[spec]] of a configuration and the files it includes, in order."""
+    pending = [Path(config)]
+    while pending:
+        data = tomllib.loads(pending.pop().read_text())
+        yield from data.get("spec", [])
+        if "include" in data:
+            pending.append(Path(data["include"]))
+
+
 def row_names(config):
     """Map each row's description to the names of the rows that carry it, in the order the
     configuration and the files it includes give them."""
     names = {}
-    pending = [Path(config)]
-    while pending:
-        data = tomllib.loads(pending.pop().read_text())
-        for spec in data.get("spec", []):
-            names.setdefault(spec["about"], []).append(spec["name"])
-        if "include" in data:
-            pending.append(Path(data["include"]))
+    for spec in specs(config):
+        names.setdefault(spec["about"], []).append(spec["name"])
     return names
 
 
 def bound_corners(config):
     """Rows that the configuration binds at named corners only, with those corners."""
-    bound = {}
-    pending = [Path(config)]
-    while pending:
-        data = tomllib.loads(pending.pop().read_text())
-        for spec in data.get("spec", []):
-            if "corners" in spec:
-                bound[spec["name"]] = spec["corners"]
-        if "include" in data:
-            pending.append(Path(data["include"]))
-    return bound
+    return {spec["name"]: spec["corners"] for spec in specs(config) if "corners" in spec}
 
 
 def collect(folder, corners, benches, names):
