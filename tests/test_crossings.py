@@ -1,6 +1,6 @@
 import pytest
 
-from denmur.crossings import collect, markdown, read_sim_table, row_names
+from denmur.crossings import bound_corners, collect, markdown, read_sim_table, row_names
 from denmur.waves import MeasurementError
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -73,3 +73,12 @@ def test_escaped_pipe_stays_in_its_cell(tmp_path):
     path.write_text(HEADER + "| shift \\|I\\| / (fb Cc) | at most 60 | 5.86 | mV | tt | 5.86 | 5.86 | met on the schematic |\n")
     (row,) = read_sim_table(path)
     assert row["Row"] == "shift |I| / (fb Cc)" and row["Worst"] == "5.86"
+
+
+def test_rows_bound_to_some_corners_are_named(tmp_path):
+    (tmp_path / "config.toml").write_text(
+        '[[spec]]\nname = "power"\nabout = "analog power"\ncorners = ["tt"]\n\n[[spec]]\nname = "gain"\nabout = "gain"\n')
+    bound = bound_corners(tmp_path / "config.toml")
+    assert bound == {"power": ["tt"]}
+    text = markdown({"power": {"limit": "at most 5 uW", "tt": "3.3"}}, ["tt"], "make crossings", bound)
+    assert "The row power binds at tt only" in text
