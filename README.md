@@ -63,16 +63,16 @@ every analog block as transistors and fbctl in Icarus through ngspice's d_cosim.
 
 `signoff run` judges the mismatch rows at tt, and `make crossings` runs them at every corner of the
 table. The OTA and CMFB rows come from their own configurations (signoff/ota.toml and signoff/cmfb.toml),
-which also run DRC, LVS and extraction. The last four project rows (the mismatch headroom rows and
-the leakage shift) are the project's own, beside the specification's. The curves, the layout and the
+which also run DRC, LVS and extraction. The specification's rows are the gain, its mismatch, the
+bandwidth, the noise, the power, the capture, the test-mode decay, the phase margins and the bias
+settling. The inject, headroom, window, leakage, OTA loop-gain and CMFB rows are the project's own. The curves, the layout and the
 block figures are in the datasheet (doc/datasheet.md), and every bench at eight crossings of the
 ranges is in doc/crossings.md.
 
 When the layouts replaced the wire-load estimates (ac and noise benches at the three corners, the
 other blocks unchanged), the gain moved by under 0.01 dB, the bandwidth by -3.5 to +6.3 kHz and the
-noise by under 0.03 uVrms. The redrawn bias (doc/failures,
-bias reference mismatch) moved the power from 2.94 to 3.32 uW and cut the tail Vds spread under
-mismatch from 42 to 6 mV.
+noise by under 0.03 uVrms. The redrawn bias (design note on the bias reference mismatch) moved the
+power from 2.94 to 3.32 uW and cut the tail Vds spread under mismatch from 42 to 6 mV.
 
 The model rows (high-pass corner, test-mode settling, phase offset, model agreement), the
 controller's bench and flow, and the other open items are listed in signoff/pending, which CI prints.
