@@ -17,7 +17,7 @@ def run_file(bench, name):
 
 
 def save(figure, bench, name):
-    figure.text(0.01, 0.01, f"Schematic, tt. Run: signoff sim signoff/denmur.toml {bench} --corner tt. Drawn by denmur/plots.py.", fontsize=7, color="0.4")
+    figure.text(0.01, 0.01, f"Extracted OTA and CMFB, others schematic, tt. signoff sim signoff/denmur.toml {bench} --corner tt; denmur/plots.py", fontsize=7, color="0.4")
     figure.tight_layout(rect=(0, 0.04, 1, 1))
     figure.savefig(PLOTS / name, dpi=100)
 

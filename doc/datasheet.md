@@ -10,8 +10,7 @@ from their schematics with estimated wire loads.
 ## Curves
 
 The plots are drawn by denmur/plots.py (`make plots`) from typical-corner runs of the benches they
-name. The curves in this revision were drawn before the OTA and the CMFB were drawn and still show
-the schematic. The gain and bandwidth moved by under 0.01 dB and a few kHz with the layout (README).
+name, with the OTA and the CMFB extracted and the other blocks as schematics.
 
 ![Gain from the pins, hold state](plots/ac_gain.png)
 
