@@ -170,9 +170,8 @@ foreach side {-1 1} {
 # Units of two fingers with a shared source run a b | b a | a b ... across the row,
 # so each side has six fingers about the same centroid. Each unit's outer columns
 # are the drains of its own fingers.
-proc pair {device prefix y gate_a gate_b} {
-    global unit_pitch
-    upvar drains_a drains_a drains_b drains_b sources sources gates_a gates_a gates_b gates_b
+proc pair {device prefix y gate_a gate_b row} {
+    global unit_pitch y_drain
     set drains_a {}
     set drains_b {}
     set sources {}
@@ -211,6 +210,11 @@ proc pair {device prefix y gate_a gate_b} {
             rect m1 $first [expr {$low - 0.06}] $last [expr {$high + 0.03}]
         }
     }
+
+    # Drain and source lines across the row
+    line $drains_a [expr {$y - $y_drain}] $row
+    line $sources $y $row
+    line $drains_b [expr {$y + $y_drain}] $row
 }
 
 # Source and drain lines on metal2, across the columns or across a given span
@@ -241,17 +245,11 @@ proc dummy {device name x y rail_x} {
 set row_end [column $npair 2 [expr {2.5*$unit_pitch}]]
 set row [list -$row_end $row_end]
 
-pair $npair xn $y_npair top bottom
-line $drains_a [expr {$y_npair - $y_drain}] $row
-line $sources $y_npair $row
-line $drains_b [expr {$y_npair + $y_drain}] $row
+pair $npair xn $y_npair top bottom $row
 set an_line [lindex [pad $npair top $y_npair] 0]
 set bn_line [lindex [pad $npair bottom $y_npair] 0]
 
-pair $ppair xp $y_ppair bottom top
-line $drains_a [expr {$y_ppair - $y_drain}] $row
-line $sources $y_ppair $row
-line $drains_b [expr {$y_ppair + $y_drain}] $row
+pair $ppair xp $y_ppair bottom top $row
 set ap_line [lindex [pad $ppair bottom $y_ppair] 0]
 set bp_line [lindex [pad $ppair top $y_ppair] 0]
 
