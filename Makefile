@@ -5,10 +5,14 @@ PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/denmur.toml
 
 RTL := rtl/fbctl.sv rtl/fbctl_cosim.sv
+MODEL := rtl/fbctl.sv rtl/afe_model.sv bench/model/model_tb.sv
+VERILATOR ?= verilator
+# No -march=native: gcc 12 miscompiles under it on some hosts.
+VERILATOR_FLAGS := --binary --timing -O3 -j 2 --top-module model_tb
 DRAWN := ota cmfb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup build layout sim test pytest signoff plots crossings clean
+.PHONY: all setup build layout sim test pytest signoff plots crossings sweep clean
 
 all: build
 
@@ -22,11 +26,23 @@ build/.setup: pyproject.toml
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	@touch $@
 
-build: build/fbctl.vvp layout
+build: build/fbctl.vvp build/model/model_tb build/model/landed_tb build/model/fixed_tb layout
 
 build/fbctl.vvp: $(RTL)
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# MODEL
+# One Verilator build serves every corner: the block figures reach the model as plusargs.
+# $(call verilate,NAME,FLAGS,SOURCES)
+define verilate
+	@mkdir -p build/model
+	$(VERILATOR) $(VERILATOR_FLAGS) $(2) -Mdir build/model/$(1).obj -o $(1) $(3) >build/model/$(1).log 2>&1 || { tail -20 build/model/$(1).log; exit 1; }
+	cp build/model/$(1).obj/$(1) build/model/$(1)
+endef
+
+build/model/model_tb: $(MODEL)
+	$(call verilate,model_tb,,$(MODEL))
 
 # LAYOUT
 # Each script runs in build/layout, where Magic leaves its generated device cells,
@@ -69,6 +85,25 @@ crossings: setup build
 	    done ) & \
 	done; wait
 	$(PYTHON) -m denmur.crossings build/crossings bench/crossings.toml "$(CROSSINGS)" "$(CROSSING_BENCHES)" doc/crossings.md
+
+# PACING SWEEP
+# Phase offset against tone frequency on the model, outside CI (about 35 minutes on 8
+# cores): the product pacing over two start states, and the landed and fixed-rate
+# pacings over one, with block figures from a model bench run at tt. Writes doc/sweep.csv.
+SWEEP_BINARIES := build/model/sweep_tb build/model/landed_tb build/model/fixed_tb
+
+build/model/sweep_tb: $(MODEL)
+	$(call verilate,sweep_tb,-GSTATES=2 -GSTATE_STRIDE=4,$(MODEL))
+
+build/model/fixed_tb: $(MODEL)
+	$(call verilate,fixed_tb,-GX1=1000 -GX2=2000 -GSWING=0 -GSTEP=0 -GSTATES=1,$(MODEL))
+
+build/model/landed_tb: $(MODEL) tests/cases/fbctl_landed.sv
+	$(call verilate,landed_tb,+define+LANDED_PACING -GSTATES=1,tests/cases/fbctl_landed.sv $(MODEL))
+
+sweep: setup build $(SWEEP_BINARIES)
+	signoff sim $(CONFIG) model --corner tt
+	$(PYTHON) -m denmur.sweep --parameters build/signoff/denmur.sim.model/spec/model/tt/model_phase/command.txt
 
 # Datasheet plots, from typical-corner runs of the benches they show.
 plots: setup build

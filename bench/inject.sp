@@ -44,7 +44,7 @@ xoffset outp outn vcm output_offset offset=0.1
 
 .control
 save v(inject) v(xdut.phi) v(outp) v(outn) v(vba) v(vbb) v(vdda)
-shell iverilog -g2012 -P fbctl_cosim.X1=3 -P fbctl_cosim.X2=5 -o fbctl_short.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
+shell iverilog -g2012 -P fbctl_cosim.SHORT_COUNTS=1 -o fbctl_short.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
 tran 0.1u 1m 0 0.5u
 let inj = v(inject)
 let phi = v(xdut.phi)

@@ -54,7 +54,7 @@ xsaf outp outn vba vbb an ap bn bp vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib ph
 + v(xsaf.xsidea.sample)={vdd/2+dva} v(xsaf.xsideb.sample)={vdd/2+dvb}
 
 .control
-save i(vsan) i(vsbn) i(vsap) i(vsbp) v(vba) v(vbb)
+save i(vsan) i(vsbn) i(vsap) i(vsbp) v(vba) v(vbb) v(vrefn) v(vrefp) v(vcm)
 let failed = 0
 let qn_step = 0
 let qp_step = 0
@@ -98,6 +98,22 @@ while run lt 3
   if (abs(qan) ge 1) | (abs(qbn) ge 1) | (abs(qap) ge 1) | (abs(qbp) ge 1) | (va eq 0) | (vb eq 0)
     let failed = failed + 1
   end
+
+  * REST LEVELS
+  * With vb at vcm the charge per injection gives the top-plate share k.
+  if run eq 2
+    let vrefn_v = 0
+    let vrefp_v = 0
+    let vcm_v = 0
+    meas tran vrefn_v avg v(vrefn) from=32u to=94u
+    meas tran vrefp_v avg v(vrefp) from=32u to=94u
+    meas tran vcm_v avg v(vcm) from=32u to=94u
+    if (vrefn_v eq 0) | (vrefp_v eq 0) | (vcm_v eq 0)
+      let failed = failed + 1
+    end
+    let q_mid_n_fc = (qan + qbn)/2*1e15
+    let q_mid_p_fc = (qap + qbp)/2*1e15
+  end
   if abs(va - vb) gt 0.1
     let qn_step = qn_step + abs(qan - qbn)
     let qp_step = qp_step + abs(qap - qbp)
@@ -139,6 +155,11 @@ let cc_eff_n_ff = ccn*1e15
 let cc_eff_p_ff = ccp*1e15
 echo "cc_eff_n_ff = $&cc_eff_n_ff"
 echo "cc_eff_p_ff = $&cc_eff_p_ff"
+echo "q_mid_n_fc = $&q_mid_n_fc"
+echo "q_mid_p_fc = $&q_mid_p_fc"
+echo "vrefn_v = $&vrefn_v"
+echo "vrefp_v = $&vrefp_v"
+echo "vcm_v = $&vcm_v"
 
 * CURRENTS IN FA
 * up, mid and down are vb at vcm plus 150 mV, vcm and vcm less 150 mV.

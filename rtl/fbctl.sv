@@ -1,12 +1,14 @@
-// Feedback-clock controller that paces Cc injection with a dithered second-order delta-sigma choice of two co-prime divide counts.
+// Feedback-clock controller that paces Cc injection by a second-order delta-sigma choice of two co-prime divide counts.
+`timescale 1ns / 1ps
 module fbctl #(
-  parameter int X1 = 953,                       // short divide count, prime
-  parameter int X2 = 1033,                      // long divide count, prime
+  parameter int X1 = 761,                       // short divide count, prime
+  parameter int X2 = 1279,                      // long divide count, prime
+  parameter int MEAN_COUNT = 1000,              // mean cycles between injections, X1 < MEAN_COUNT < X2
+  parameter int SWING = 160,                    // modulation amplitude, cycles of DSM input
+  parameter int STEP = 5,                       // modulation step per injection
+  parameter int START = 0,                      // reset state, eighths of the modulation period
   parameter int COUNT_BITS = 11,
-  parameter int FRACTION_BITS = 10,             // DSM full scale is 2**FRACTION_BITS
-  parameter int DSM_INPUT = 554,                // share of X2 choices, in units of full scale / 1024
-  parameter int DITHER_SHIFT = 0,               // dither spans +-FS/2 >> DITHER_SHIFT
-  parameter logic [9:0] LFSR_SEED = 10'h2a5,
+  parameter int STATE_BITS = 15,                // DSM errors and modulation, two's complement
   parameter int FIRST_COUNT = X1                // cycles from reset to the first injection
 ) (
   input  logic clk,
@@ -15,25 +17,49 @@ module fbctl #(
   output logic inject
 );
 
-  localparam int FULL_SCALE = 1 << FRACTION_BITS;
-  localparam int STATE_BITS = FRACTION_BITS + 5;
+  // The DSM counts in cycles, so its full scale is X2 - X1 and its mean input
+  // MEAN_COUNT - X1 makes the mean interval exactly MEAN_COUNT cycles. A triangle of
+  // +-SWING, stepped once per injection, sums to zero over each period of
+  // 4 SWING / STEP injections.
+  localparam int FULL_SCALE = X2 - X1;
+  localparam int CENTRE = MEAN_COUNT - X1;
+  localparam int PERIOD = STEP > 0 ? 4 * SWING / STEP : 1;
+  localparam int START_POSITION = (START % 8) * PERIOD / 8;
+  localparam int START_LEVEL = START_POSITION <= PERIOD / 2 ? STEP * START_POSITION - SWING
+                                                            : 3 * SWING - STEP * START_POSITION;
+  localparam bit START_RISING = START_POSITION < PERIOD / 2;
+
+  typedef logic signed [STATE_BITS-1:0] state_t;
 
   logic [COUNT_BITS-1:0] count;
-  logic [9:0] lfsr;
-  logic signed [STATE_BITS-1:0] error1, error2;   // quantiser error, one and two decisions back
+  state_t error1, error2;                       // quantiser error, one and two decisions back
+  state_t modulation;
+  logic rising;
 
   // DSM DECISION
-  // Error-feedback form: w = u - 2 e[n-1] + e[n-2], so the output is u plus (1 - z^-1)^2 times
-  // the quantiser error. The dither sits inside the loop and is shaped with that error.
-  logic signed [STATE_BITS-1:0] dither, loop_sum, decision_level, next_error;
+  // Error-feedback form: w = u - 2 e[n-1] + e[n-2], so X2 is chosen with a mean of
+  // u / FULL_SCALE and the choice carries (1 - z^-1)^2 times the quantiser error.
+  state_t dsm_input, loop_sum, next_error;
   logic choose_long;
 
   always_comb begin
-    dither = STATE_BITS'($signed({1'b0, lfsr}) - 512) >>> DITHER_SHIFT;
-    loop_sum = STATE_BITS'(DSM_INPUT) - (error1 <<< 1) + error2;
-    choose_long = (loop_sum + dither) >= STATE_BITS'(FULL_SCALE / 2);
-    decision_level = choose_long ? STATE_BITS'(FULL_SCALE) : '0;
-    next_error = decision_level - loop_sum;
+    dsm_input = state_t'(CENTRE) + modulation;
+    loop_sum = dsm_input - (error1 <<< 1) + error2;
+    choose_long = loop_sum >= state_t'(FULL_SCALE / 2);
+    next_error = (choose_long ? state_t'(FULL_SCALE) : '0) - loop_sum;
+  end
+
+  // MODULATION
+  state_t next_modulation;
+  logic next_rising;
+
+  always_comb begin
+    next_rising = rising;
+    if (rising && modulation >= state_t'(SWING - STEP))
+      next_rising = 1'b0;
+    else if (!rising && modulation <= state_t'(STEP - SWING))
+      next_rising = 1'b1;
+    next_modulation = rising ? modulation + state_t'(STEP) : modulation - state_t'(STEP);
   end
 
   // COUNTER AND INJECT
@@ -41,18 +67,20 @@ module fbctl #(
     if (!rst_n) begin
       count <= COUNT_BITS'(FIRST_COUNT - 1);
       inject <= 1'b0;
-      lfsr <= LFSR_SEED;
       error1 <= '0;
       error2 <= '0;
+      modulation <= state_t'(START_LEVEL);
+      rising <= START_RISING;
     end else if (test_mode) begin
       count <= COUNT_BITS'(X1 - 1);
       inject <= 1'b1;
     end else if (count == '0) begin
       count <= choose_long ? COUNT_BITS'(X2 - 1) : COUNT_BITS'(X1 - 1);
       inject <= 1'b1;
-      lfsr <= {lfsr[8:0], lfsr[9] ^ lfsr[6]};
       error1 <= next_error;
       error2 <= error1;
+      modulation <= next_modulation;
+      rising <= next_rising;
     end else begin
       count <= count - 1'b1;
       inject <= 1'b0;

@@ -1,0 +1,34 @@
+# Controller layout flow
+
+The feedback-clock controller goes from RTL to a routed block through the stock OpenROAD flow on sky130_fd_sc_hd. `flow/run` runs it from the project root in build/flow, or in the run folder that signoff gives a command bench. It then times the finished block and prints the five figures of the flow rows.
+
+## Set-up
+
+- Yosys reads the SystemVerilog through the flow's slang front end. The configuration and the constraints name only the ports of fbctl, so a change to its pacing needs no change here.
+- The flow repairs at two corners at once. Slow is ss at 100 C and 1.60 V, beyond the 1.62 V and 70 C of the slowest corner. Fast is ff at -40 C and 1.95 V, the kit's fastest library, which stops 30 mV short of the 1.98 V corner.
+- clk runs at 62.5 us with 0.25 ns of uncertainty. rst_n and test_mode arrive within a fifth of the period. inject has half a period, because clkgen latches it while clk is high.
+- Hold repair aims at 0.2 ns, which leaves room for the derate that the flow itself does not apply.
+- The final timing loads one corner's Liberty at a time, reads the parasitics that OpenRCX extracts from the routed block, propagates the clock, and derates cells and nets by 5% (late 1.05, early 0.95). The setup figure includes recovery at the reset pins, and the hold figure includes removal.
+- The route figure is the detailed router's count after its last iteration, checked against its violation report.
+
+The platform has one set of extraction rules, so both corners see the same typical wire parasitics. We have not bracketed them with low and high RC.
+
+## Results
+
+These come from the routed and extracted layout, made by `flow/run` in build/flow (about 2.5 minutes), with the same figures from `signoff sim` of the flow bench at tt.
+
+| Quantity | Value |
+|---|---|
+| Standard cells, without fill and taps | 516 |
+| Flip-flops | 58 |
+| Cell area, with taps | 5371 um2 |
+| Die | 104.6 um by 104.6 um, 52% utilised |
+| Route violations | 0 |
+| Setup slack, slow | 31247.67 ns |
+| Hold slack, slow | 0.883 ns |
+| Setup slack, fast | 31249.02 ns |
+| Hold slack, fast | 0.161 ns |
+
+At both corners the worst setup path is inject against its half-period budget. The worst hold path at the fast corner runs between two flip-flops of the pacing logic, and at the slow corner it is the removal check of the reset at the divide counter.
+
+![Routed controller](plots/fbctl_layout.png)
