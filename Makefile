@@ -12,7 +12,7 @@ VERILATOR_FLAGS := --binary --timing -O3 -j 2 --top-module model_tb
 DRAWN := ota cmfb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup build layout sim test pytest signoff plots crossings sweep clean
+.PHONY: all setup build layout sim test pytest signoff plots crossings sweep powerup clean
 
 all: build
 
@@ -89,8 +89,10 @@ crossings: setup build
 # PACING SWEEP
 # Phase offset against tone frequency on the model, outside CI (about 35 minutes on 8
 # cores): the product pacing over two start states, and the landed and fixed-rate
-# pacings over one, with block figures from a model bench run at tt. Writes doc/sweep.csv.
+# pacings over one, with block figures from a model bench run at tt. Writes doc/sweep.csv,
+# its summary doc/sweep.md and doc/plots/phase_offset.png (pip install '.[plot]').
 SWEEP_BINARIES := build/model/sweep_tb build/model/landed_tb build/model/fixed_tb
+SWEEP_JOBS ?= 7
 
 build/model/sweep_tb: $(MODEL)
 	$(call verilate,sweep_tb,-GSTATES=2 -GSTATE_STRIDE=4,$(MODEL))
@@ -103,13 +105,24 @@ build/model/landed_tb: $(MODEL) tests/cases/fbctl_landed.sv
 
 sweep: setup build $(SWEEP_BINARIES)
 	signoff sim $(CONFIG) model --corner tt
-	$(PYTHON) -m denmur.sweep --parameters build/signoff/denmur.sim.model/spec/model/tt/model_phase/command.txt
+	$(PYTHON) -m denmur.sweep --jobs $(SWEEP_JOBS) --parameters build/signoff/denmur.sim.model/spec/model/tt/model_phase/command.txt
+	$(PYTHON) -m denmur.plots phase_offset
 
-# Datasheet plots, from typical-corner runs of the benches they show.
+# TRANSISTOR POWER-UP
+# Whole circuit from supplies at 0 with test_mode held and no settled start, outside CI
+# (about 40 minutes at one corner). doc/powerup.md gives its result.
+powerup: setup build
+	signoff sim bench/powerup.toml powerup --corner tt
+	$(PYTHON) -m denmur.powerup plot build/signoff/powerup.sim.powerup/spec/powerup/tt doc/plots/powerup_transistor.png tt
+
+# Datasheet plots, from typical-corner runs of the benches they show and the sweep's
+# table (make sweep).
 plots: setup build
 	signoff sim $(CONFIG) ac --corner tt
+	signoff sim $(CONFIG) noise --corner tt
 	signoff sim $(CONFIG) capture --corner tt
 	signoff sim $(CONFIG) testmode --corner tt
+	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m denmur.plots
 	$(PYTHON) -m denmur.layout_plot $(DRAWN)
 

@@ -43,6 +43,11 @@ ac lin 1 1k 1k
 let pin_gain = mag(v(outp, outn)/v(inp, inn))
 let mems_gain = mag(v(moutp, moutn))
 noise v(outp, outn) vin dec 20 20 10k
+setplot noise1
+let irn_density = onoise_spectrum/ac1.pin_gain
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt irn_density
 setplot noise2
 let pin_irn_uvrms = onoise_total/ac1.pin_gain*1e6
 echo "irn_uvrms = $&pin_irn_uvrms"

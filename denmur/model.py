@@ -10,7 +10,7 @@ import numpy as np
 
 from .decay import fit_decay
 from .pacing import parse_offsets, phase_spread
-from .waves import MeasurementError, figure
+from .waves import MeasurementError, figure, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
 LEAVES = {"ota.spice", "bias.spice", "cmfb.spice", "saf.spice", "clkgen.spice"}
@@ -229,7 +229,8 @@ def measure(folder, header, netlist, corner_temp, binary):
             "hp": (parameters, {"mode": "hp", "run_s": period_s + 0.01}),
             "hp_hot": (hot, {"mode": "hp", "run_s": period_s + 0.01}),
             "hp_cold": (cold, {"mode": "hp", "run_s": period_s + 0.01}),
-            "powerup": (parameters, {"mode": "powerup", "start_gate": -0.5, "hold_s": 10, "run_s": 40}),
+            "powerup": (parameters, {"mode": "powerup", "start_gate": -0.5, "hold_s": 10, "run_s": 40,
+                                  "trace": "powerup.txt"}),
         }
         outputs = {name: pool.submit(run_model, folder / f"model_{name}", values, settings, binary)
                    for name, (values, settings) in model_runs.items()}
@@ -237,8 +238,8 @@ def measure(folder, header, netlist, corner_temp, binary):
         runs["testmode"].result()
 
     # TEST MODE
-    transistor = np.loadtxt(folder / "testmode/testmode.txt", skiprows=1)
-    tau_transistor = fit_decay(transistor[:, 0], transistor[:, 1], 0.25e-3, 6.25e-3)[0]
+    transistor = read_table(folder / "testmode/testmode.txt", ["time", "vod"])
+    tau_transistor = fit_decay(transistor["time"], transistor["vod"], 0.25e-3, 6.25e-3)[0]
     time, vod = read_trace(folder / "model_decay/decay.txt")
     tau_model = fit_decay(time, vod, 0.25e-3, 6.25e-3)[0]
     figure("tau_transistor_ms", tau_transistor * 1e3)

@@ -4,9 +4,7 @@ Design review
 The plan was reviewed before any circuit was drawn, by reading the kit's models and by hand
 calculation. Each row below is a case that breaks the plan as first written, what we changed, and
 the bench or run that now covers it. Rows 9 and 10 came from a second reading of the plan, and rows 11
-to 15 from a review of the first cut as built (its netlists, benches, waveforms and controller). Where a
-covering test belongs to a part that is not built yet, the row says so and the part is on the
-pending list (signoff/pending).
+to 15 from a review of the first cut as built (its netlists, benches, waveforms and controller).
 
 .. list-table::
    :header-rows: 1
@@ -45,15 +43,16 @@ pending list (signoff/pending).
      - serious
      - Zero-mean LFSR dither inside the loop, x1 + x2 near 2000, an input away from low-order
        fractions, and the pair chosen by the phase metric.
-     - Not built yet: the model row phase_offset and a model test of the undithered DSM. A first
-       search of the pair found no candidate under the 0.03 metric (design note on the pacing
-       search).
+     - Replaced by rows 11 to 13. The in-loop dither and the 0.03 metric did not hold, and the
+       landed pacing built on them fails on the model (tests/test_pacing_model.py).
    * - 4
      - In test mode the returning Cc share charge with Cavg in ph1, which the first equations left
        out. A model without it misses the transistor time constant by over 20%.
      - serious
      - The model carries the sharing per phase, with Cc_eff and Cavg from a block simulation.
-     - Not built yet: the model_agreement row and a unit test of the model's update rule.
+     - model_agreement row at every corner (model bench against its own transistor test-mode
+       run), and tests/test_model.py, which checks the update rule against two test-mode cycles
+       worked by hand.
    * - 5
      - With the MEMS model attached, the OTA noise reaches the output with a gain that is neither
        the pin gain nor the MEMS gain, so inoise_total misreads the noise figure.
@@ -68,7 +67,9 @@ pending list (signoff/pending).
      - Minimal node-side diffusions on the inject switches, NMOS and PMOS leakage balanced at
        70 C, 10 fA net per gate node as the budget, and leakage runs at gmin = 1e-15.
      - leakage bench at every corner (row gate_leakage_shift, at most 60 mV), and
-       bench/blocks/saf_leak.sp outside sign-off. The model's leakage terms are not built yet.
+       bench/blocks/saf_leak.sp outside sign-off. The model carries each gate node's current
+       from the leakage deck and a 50% difference between the sides (row leakage_offset, at most
+       40 mV).
    * - 7
      - The capture run holds 80 clock cycles and the first normal-mode injection comes hundreds of
        cycles after reset, so capture never uses the inject path.
@@ -80,8 +81,9 @@ pending list (signoff/pending).
        references pins the outputs for seconds.
      - moderate
      - The host holds test_mode high after power-up (see row 9 for how long).
-     - Not built yet: a model run of power-up, and a transistor power-up run without .ic as a
-       make target.
+     - Model rows powerup_hold and powerup_window (gates 0.5 V below their references, 10 s of
+       test mode, then normal mode), and the transistor power-up run without .ic
+       (`make powerup`, doc/powerup.md).
    * - 9
      - After a power-up hold of 250 ms the floating pins are still 0.34 V from vcm, because they
        return through 100 Gohm and 20.5 pF (2 s). When test mode ends the pins fall and drag the
@@ -90,8 +92,7 @@ pending list (signoff/pending).
      - serious
      - The hold rule is five pin time constants (10 s with the plan's MEMS source) rather than
        250 ms, and the datasheet states it so.
-     - Not built yet: a model run of power-up through the return to normal mode with the pin
-       network included.
+     - Model rows powerup_hold and powerup_window, with the pins' bias network in the model.
    * - 10
      - The top-plate parasitic of each Cc moves between vb and the gate node, so a gate settles at
        vref + k (vcm - vref), not at vref. At ff_hot that puts the PMOS gates about 85 mV low, and
@@ -102,7 +103,7 @@ pending list (signoff/pending).
        vref + k (vcm - vref), with k from the saf block simulation, and bias offsets vrefn and
        vrefp so that the settled gates land where the replicas intend.
      - ac, noise and stab benches (hold state) and capture, testmode and inject (settled start).
-       The leakage part is not covered yet: it needs the model's leakage term.
+       The model bench reads k and the leakage from the saf at each corner and carries both.
    * - 11
      - The landed pacing (x1 = 953, x2 = 1033, input 554/1024) has a mean rate of 16.06 Hz. A
        sequence model of the loop gives 147 mV peak to peak over eight phases for a tone at 2 fb
@@ -111,22 +112,25 @@ pending list (signoff/pending).
      - serious
      - A mean interval of exactly 1000 cycles, so the 32 Hz tone sits on 2 fb, and a slow zero-mean
        modulation of the DSM input chosen on the model.
-     - Not built yet: the model row phase_offset at 32 Hz and a model test in which the landed
-       pacing fails at 2 fb.
+     - Model row phase_offset at 32 Hz at every corner, and tests/test_pacing_model.py, in which
+       the landed pacing reads over 50 mV at 32.12 Hz and a fixed 1000-cycle rate over 50 mV at
+       32 Hz. The pacing and the candidates tried are in the design note on injection pacing.
    * - 12
      - Two counts lock wherever f x1 / fs and f x2 / fs are both near whole numbers, whatever the DSM
        picks. With x1 = 809 and x2 = 1193 a 120 Hz tone gives about 50 mV.
      - serious
      - Screen the pair for such tones from 20 Hz to 10 kHz, sweep the model around each, and name
        any tone that still misses in the datasheet.
-     - Not built yet: a unit test of the screen at 120 Hz for (809, 1193) and the recorded model
-       sweep.
+     - tests/test_model.py flags 119.9 Hz for (809, 1193), and `make sweep` runs the model from
+       20 to 200 Hz in 0.125 Hz steps and at every screened tone above (doc/sweep.csv). The
+       datasheet names the tones that still miss.
    * - 13
      - The phase offset depends on chance and on the reset state. Over 64 s even random pacing fails
        one seed in five at 32 Hz.
      - serious
      - Average over 400 s and take the worst over eight start states as well as eight phases.
-     - Not built yet: the model row phase_offset and the spread over start states.
+     - Model row phase_offset (worst of eight start states), with the best state printed
+       beside it.
    * - 14
      - With the Cc bottom plates moved in every ph2, the resting top plate follows vb, and a 150 mV
        trough could bring the NMOS inject switch near turn-on when hot.

@@ -20,7 +20,8 @@ module model_tb #(
   // RUN SETTINGS
   // mode: phase (mean output after settle_s, over average_s), decay (test mode,
   // instance 0 traced each cycle), hp (normal mode from +-start_mv, printed at each
-  // whole modulation period), powerup (test mode for hold_s, then normal mode).
+  // whole modulation period), powerup (test mode for hold_s, then normal mode, instance
+  // 0 traced every 10 ms).
   string mode = "phase";
   string trace_file = "trace.txt";
   real tone_hz = 32.0;
@@ -106,6 +107,8 @@ module model_tb #(
               $display("hp %0d %0d %0d %.9e", index / PHASES, index % PHASES,
                        (cycle - 1) / period_cycles, vod[index]);
         "powerup": begin
+          if (cycle % 160 == 1)
+            $fdisplay(trace, "%.9e %.9e %.9e", real'(cycle - 1) / FS, vod[0], gate_shift[0]);
           if (cycle == hold_cycles)
             test_mode = 1'b0;
           if (cycle > hold_cycles)
@@ -135,7 +138,7 @@ module model_tb #(
           $display("powerup %0d %0d %.9e %.9e", index / PHASES, index % PHASES, peak_gate[index], peak_swing[index]);
         default: ;
       endcase
-    if (mode == "decay")
+    if (mode == "decay" || mode == "powerup")
       $fclose(trace);
     $display("cycles %0d", cycle);
   endtask
@@ -172,7 +175,7 @@ module model_tb #(
       start_offset[index] = mode == "phase" || mode == "powerup" ? 0.0
                             : ((mode == "hp" && index % 2 == 1) ? -1e-3 : 1e-3) * start_mv;
     end
-    if (mode == "decay")
+    if (mode == "decay" || mode == "powerup")
       trace = $fopen(trace_file, "w");
 
     #1 rst_n = 1'b0;

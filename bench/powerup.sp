@@ -1,0 +1,47 @@
+Denmur power-up in test mode: supplies ramp from 0 and the gate nodes start wherever the ramp leaves them
+.include ../spice/afe.spice
+.include mems.inc
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 pwl(0 0 100u {vdd})
+vdig vdig 0 pwl(0 0 100u {vdig})
+vcmsrc vcmsrc 0 pwl(0 0 100u {vdd/2})
+rcm vcmsrc vcm 10k
+
+* CLOCK
+vclk clksrc 0 pulse(0 {vdd} 120u 5n 5n 31.245u 62.5u)
+rclk clksrc clk 1k
+
+* CONTROLLER
+.model fbctl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/fbctl.vvp"]
+* A single threshold: a band between in_low and in_high gives fbctl an unknown clk
+* level, and 0 to x to 1 counts as two rising edges.
+.model to_logic adc_bridge in_low={0.5*vdig} in_high={0.5*vdig}
+.model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
+* test_mode follows the digital supply up and stays high. rst_n is released after the ramp.
+vrst rstsrc 0 pwl(0 0 110u 0 110.005u {vdig})
+vtest testsrc 0 pwl(0 0 100u {vdig})
+atologic [testsrc rstsrc clk] [test_d rst_d clk_d] to_logic
+actl [test_d rst_d clk_d] [inject_d] fbctl_model
+atoanalog [inject_d] [injectsrc] to_analog
+rinject injectsrc inject 1k
+
+* MEMS SOURCES
+vsrcp srcp 0 0
+vsrcn srcn 0 0
+xmemsp inp srcp vcm mems
+xmemsn inn srcn vcm mems
+
+* FRONT END AND LOADS
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+.control
+save v(outp) v(outn) v(an) v(ap) v(bn) v(bp) v(vrefn) v(vrefp) v(vcm) v(inp) v(inn)
+tran 0.5u 150m 0 2u
+set wr_singlescale
+set wr_vecnames
+wrdata powerup.txt outp outn an ap bn bp vrefn vrefp vcm inp inn
+.endc
+.end

@@ -1,0 +1,126 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .waves import MeasurementError, main, read_table
+
+GATES = {"an": "vrefn", "ap": "vrefp", "bn": "vrefn", "bp": "vrefp"}
+COLUMNS = ["time", "outp", "outn", *GATES, "vrefn", "vrefp", "vcm", "inp", "inn"]
+GATE_BAND = 0.01
+OUTPUT_WINDOW = 0.15
+FINAL_SPAN = 5e-3
+
+
+def window_mean(time, signal, start, stop):
+    """Time-weighted mean over [start, stop], because the run has uneven steps."""
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate([[start], time[inside], [stop]])
+    values = np.interp(grid, time, signal)
+    return float(np.sum((values[1:] + values[:-1]) * np.diff(grid)) / (2 * (stop - start)))
+
+
+def final_mean(time, signal, span=FINAL_SPAN):
+    if np.any(np.diff(time) < 0):
+        raise MeasurementError("time goes backward")
+    if time[-1] - time[0] < 4 * span:
+        raise MeasurementError(f"the run ({time[-1] - time[0]:g} s) is too short to judge settling over its last {span:g} s")
+    return window_mean(time, signal, time[-1] - span, time[-1])
+
+
+def settled_level(time, signal, name, span=FINAL_SPAN):
+    """Mean over the last span and its change from the span before, refused while the node still moves.
+
+    A node that moves more than a tenth of the band between the last two spans is
+    still settling. At the 23 ms test-mode time constant that drift leaves under 5 mV to go.
+    """
+    level = final_mean(time, signal, span)
+    drift = level - window_mean(time, signal, time[-1] - 2 * span, time[-1] - span)
+    if abs(drift) > GATE_BAND / 10:
+        raise MeasurementError(f"{name} still moves {drift * 1e3:.3g} mV over the last {span * 1e3:g} ms of the run")
+    return level, drift
+
+
+def settle_time(time, error, band, name, span=FINAL_SPAN):
+    """Time after which |error| stays within band, interpolated at the last crossing of its edge."""
+    outside = np.flatnonzero(np.abs(error) > band)
+    if outside.size == 0:
+        return float(time[0])
+    last = outside[-1]
+    if last == len(time) - 1 or time[last + 1] > time[-1] - span:
+        raise MeasurementError(f"{name} is still outside {band * 1e3:g} mV in the last {span * 1e3:g} ms of the run")
+    before, after = abs(error[last]), abs(error[last + 1])
+    share = (before - band) / (before - after)
+    return float(time[last] + share * (time[last + 1] - time[last]))
+
+
+def figures(table):
+    time = table["time"]
+    result = {}
+    drifts = []
+    for gate, reference in GATES.items():
+        level, drift = settled_level(time, table[gate], gate)
+        drifts.append(drift)
+        result[f"{gate}_settle_ms"] = settle_time(time, table[gate] - level, GATE_BAND, gate) * 1e3
+        result[f"{gate}_from_ref_mv"] = (level - final_mean(time, table[reference])) * 1e3
+    result["gate_settle_ms"] = max(result[f"{gate}_settle_ms"] for gate in GATES)
+    result["gate_drift_mv"] = max(drifts, key=abs) * 1e3
+
+    # Both outputs inside the window around vcm
+    vcm = table["vcm"]
+    excursion = np.maximum(np.abs(table["outp"] - vcm), np.abs(table["outn"] - vcm))
+    result["output_settle_ms"] = settle_time(time, excursion, OUTPUT_WINDOW, "an output") * 1e3
+    result["vod_end_mv"] = final_mean(time, table["outp"] - table["outn"]) * 1e3
+    result["vocm_end_mv"] = final_mean(time, (table["outp"] + table["outn"]) / 2 - vcm) * 1e3
+    result["pin_end_mv"] = final_mean(time, (table["inp"] + table["inn"]) / 2 - vcm) * 1e3
+    return result
+
+
+def measure(folder):
+    return figures(read_table(Path(folder) / "powerup.txt", COLUMNS))
+
+
+def plot(folder, path, caption, points=3000):
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    table = read_table(Path(folder) / "powerup.txt", COLUMNS)
+    grid = np.linspace(table["time"][0], table["time"][-1], points)
+    trace = {name: np.interp(grid, table["time"], table[name]) for name in COLUMNS[1:]}
+    milliseconds = grid * 1e3
+
+    figure, (gates, outputs) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
+    for gate, style in zip(GATES, ("-", "-", "--", "--")):
+        gates.plot(milliseconds, trace[gate], style, label=gate)
+    for reference in ("vrefn", "vrefp"):
+        gates.plot(milliseconds, trace[reference], "k:", linewidth=1, label=reference)
+    gates.set_ylabel("gate node (V)")
+    gates.legend(loc="lower right", fontsize=8, ncol=3)
+    gates.grid(True, color="0.85")
+
+    outputs.fill_between(milliseconds, trace["vcm"] - OUTPUT_WINDOW, trace["vcm"] + OUTPUT_WINDOW, color="0.9")
+    outputs.plot(milliseconds, trace["outp"], label="outp")
+    outputs.plot(milliseconds, trace["outn"], "--", label="outn")
+    outputs.plot(milliseconds, (trace["inp"] + trace["inn"]) / 2, label="pins")
+    outputs.plot(milliseconds, trace["vcm"], "k", linewidth=0.8, label="vcm")
+    outputs.set_xlabel("time (ms)")
+    outputs.set_ylabel("voltage (V)")
+    outputs.legend(loc="upper right", fontsize=8, ncol=4)
+    outputs.grid(True, color="0.85")
+
+    figure.text(0.01, 0.01, caption, fontsize=7, color="0.4")
+    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    figure.savefig(path, dpi=100)
+    plt.close(figure)
+
+
+if __name__ == "__main__":
+    if sys.argv[1:2] == ["plot"]:
+        if len(sys.argv) != 5:
+            sys.exit("usage: python3 -m denmur.powerup plot RUN_FOLDER PNG CORNER")
+        folder, path, corner = sys.argv[2:]
+        plot(folder, path, f"Extracted OTA and CMFB, others schematic, {corner}. signoff sim bench/powerup.toml powerup --corner {corner}")
+    else:
+        main(measure)

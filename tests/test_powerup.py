@@ -1,0 +1,159 @@
+import math
+
+import numpy as np
+import pytest
+
+from denmur.powerup import COLUMNS, figures, measure, settle_time
+from denmur.waves import MeasurementError
+
+VCM = 0.9
+VREFN = 0.8
+VREFP = 1.05
+
+
+def power_up(taus=None, stop=0.15, step=10e-6):
+    """Gates decaying to their references from 0.3 V below, outputs from 0.5 V above vcm."""
+    taus = {"an": 0.02, "ap": 0.02, "bn": 0.02, "bp": 0.02, **(taus or {})}
+    time = np.arange(0, stop + step / 2, step)
+    table = {"time": time, "vrefn": np.full_like(time, VREFN), "vrefp": np.full_like(time, VREFP), "vcm": np.full_like(time, VCM)}
+    for gate, tau in taus.items():
+        reference = VREFN if gate.endswith("n") else VREFP
+        table[gate] = reference - 0.3 * np.exp(-time / tau)
+    table["outp"] = VCM + 0.002 + 0.5 * np.exp(-time / 0.01)
+    table["outn"] = VCM - 0.002 + 0.5 * np.exp(-time / 0.01)
+    table["inp"] = table["inn"] = np.full_like(time, 0.6)
+    return table
+
+
+def gate_drift_mv(tau, stop=0.15, span=5e-3):
+    """Change of the mean of -0.3 exp(-t / tau) from the second last span to the last."""
+    def mean(start):
+        return -0.3 * tau * (math.exp(-start / tau) - math.exp(-(start + span) / tau)) / span
+    return 1e3 * (mean(stop - span) - mean(stop - 2 * span))
+
+
+def gate_settling_ms(tau, stop=0.15, span=5e-3):
+    """Where 0.3 exp(-t / tau) comes within 10 mV of its mean over the last span."""
+    remaining = 0.3 * tau * (math.exp(-(stop - span) / tau) - math.exp(-stop / tau)) / span
+    return 1e3 * tau * math.log(0.3 / (0.01 + remaining))
+
+
+def write(folder, table):
+    rows = np.column_stack([table[name] for name in COLUMNS])
+    np.savetxt(folder / "powerup.txt", rows, header=" ".join(COLUMNS), comments="")
+
+
+def test_known_gate_settling():
+    result = figures(power_up())
+    for gate in ("an", "ap", "bn", "bp"):
+        assert result[f"{gate}_settle_ms"] == pytest.approx(gate_settling_ms(0.02), rel=1e-3)
+    assert gate_settling_ms(0.02) == pytest.approx(20 * math.log(30), rel=0.01)
+    assert result["an_from_ref_mv"] == pytest.approx(-0.2, abs=0.05)
+
+
+def test_factor_of_two_is_seen():
+    fast = figures(power_up({name: 0.01 for name in ("an", "ap", "bn", "bp")}))
+    slow = figures(power_up({name: 0.02 for name in ("an", "ap", "bn", "bp")}))
+    assert slow["gate_settle_ms"] / fast["gate_settle_ms"] == pytest.approx(2, rel=0.02)
+
+
+@pytest.mark.parametrize("slow", ["an", "bp"])
+def test_latest_gate_in_both_orders(slow):
+    result = figures(power_up({slow: 0.025}))
+    assert result["gate_drift_mv"] == pytest.approx(gate_drift_mv(0.025), rel=1e-3)
+    assert gate_drift_mv(0.025) > 2 * gate_drift_mv(0.02) > 0
+    assert result["gate_settle_ms"] == pytest.approx(gate_settling_ms(0.025), rel=1e-3)
+    assert result["gate_settle_ms"] == result[f"{slow}_settle_ms"]
+    others = [gate for gate in ("an", "ap", "bn", "bp") if gate != slow]
+    assert all(result[f"{gate}_settle_ms"] == pytest.approx(gate_settling_ms(0.02), rel=1e-3) for gate in others)
+
+
+def test_known_output_settling():
+    result = figures(power_up())
+    # 0.5 exp(-t / 10 ms) + 2 mV falls to 150 mV at 10 ms ln(0.5 / 0.148)
+    assert result["output_settle_ms"] == pytest.approx(10 * math.log(0.5 / 0.148), rel=0.01)
+    assert result["vod_end_mv"] == pytest.approx(4, rel=0.01)
+    assert result["vocm_end_mv"] == pytest.approx(0, abs=0.01)
+    assert result["pin_end_mv"] == pytest.approx(-300, rel=1e-3)
+
+
+@pytest.mark.parametrize("side", ["outp", "outn"])
+def test_output_leaving_late(side):
+    table = power_up()
+    late = (table["time"] > 0.09) & (table["time"] < 0.095)
+    table[side][late] = VCM - 0.2
+    assert figures(table)["output_settle_ms"] == pytest.approx(95, abs=0.02)
+
+
+def test_swapped_outputs_change_sign():
+    table = power_up()
+    table["outp"], table["outn"] = table["outn"], table["outp"]
+    assert figures(table)["vod_end_mv"] == pytest.approx(-4, rel=0.01)
+
+
+def test_falling_gate_drift_keeps_its_sign():
+    table = power_up({"ap": 0.025})
+    table["ap"] = 2 * VREFP - table["ap"]
+    assert figures(table)["gate_drift_mv"] == pytest.approx(-gate_drift_mv(0.025), rel=1e-3)
+
+
+def test_gate_still_moving_fails():
+    with pytest.raises(MeasurementError, match="ap still moves"):
+        figures(power_up({"ap": 0.2}))
+
+
+def test_output_ending_outside_fails():
+    table = power_up()
+    table["outn"] = table["outn"] - 0.3
+    with pytest.raises(MeasurementError, match="an output is still outside"):
+        figures(table)
+
+
+def test_short_run_fails():
+    with pytest.raises(MeasurementError, match="too short"):
+        figures(power_up(stop=0.015))
+
+
+def test_repeated_time_stamp_is_accepted():
+    # Two rows of a run can share one printed time stamp at a breakpoint
+    table = power_up()
+    table["time"][5001] = table["time"][5000]
+    assert figures(table)["gate_settle_ms"] == pytest.approx(gate_settling_ms(0.02), rel=1e-3)
+
+
+def test_time_going_backward_fails():
+    table = power_up()
+    table["time"][5001] = table["time"][4999]
+    with pytest.raises(MeasurementError, match="backward"):
+        figures(table)
+
+
+def test_interpolated_crossing():
+    time = np.array([0.0, 1.0, 2.0, 3.0, 40.0])
+    error = np.array([0.3, 0.2, 0.0, 0.0, 0.0])
+    assert settle_time(time, error, 0.1, "node", span=5) == pytest.approx(1.5)
+
+
+def test_whole_file(tmp_path):
+    write(tmp_path, power_up({"bn": 0.025}))
+    result = measure(tmp_path)
+    assert result["gate_settle_ms"] == pytest.approx(gate_settling_ms(0.025), rel=1e-3)
+
+
+def test_garbled_file_fails(tmp_path):
+    (tmp_path / "powerup.txt").write_text(" ".join(COLUMNS) + "\n" + " ".join(["0"] * len(COLUMNS)) + "\n0 0.9 0.9\n")
+    with pytest.raises(MeasurementError, match="values for"):
+        measure(tmp_path)
+
+
+def test_missing_column_fails(tmp_path):
+    table = power_up()
+    rows = np.column_stack([table[name] for name in COLUMNS if name != "bp"])
+    np.savetxt(tmp_path / "powerup.txt", rows, header=" ".join(name for name in COLUMNS if name != "bp"), comments="")
+    with pytest.raises(MeasurementError, match="no column bp"):
+        measure(tmp_path)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such file"):
+        measure(tmp_path)

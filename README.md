@@ -7,9 +7,11 @@ a sample-and-average network: each output is averaged on a switched capacitor at
 sampling rate, and the average is injected back into the input through a 10 fF capacitor about
 16 times a second. That is a feedback resistance of about 6 Tohm and a high-pass corner near
 25 mHz. A controller (fbctl) paces the injection by dividing the sampling clock by one of two
-co-prime counts, chosen by a dithered second-order delta-sigma modulator, so the injections hold
-no fixed phase to an in-band tone. A test pin makes it inject on every cycle, which moves the
-corner to about 25 Hz for production test.
+co-prime counts (761 and 1279 cycles), chosen by a second-order delta-sigma modulator whose input
+is slowly modulated, so that the mean interval is exactly 1000 cycles and the injections hold no
+fixed phase to an in-band tone. A test pin makes it inject on every cycle, which moves the corner to
+about 20 Hz for production test and power-up. A real-number SystemVerilog model of the front end
+(rtl/afe_model.sv) carries the long records: the high-pass corner, the phase offset and power-up.
 
 ```
           pin inp --Cin--+ an (NMOS gate) --Cf-- outn     side a drives outn
@@ -31,51 +33,60 @@ corner to about 25 Hz for production test.
 The OTA and the CMFB are drawn in Magic (layout/) and every bench simulates them extracted,
 capacitance only. The bias, saf and clkgen are simulated from their schematics with estimated wire
 loads, so a figure marked "extracted core" comes from the extracted OTA and CMFB with the other
-blocks as schematics. The figures below are from `make crossings`, which runs `signoff sim` on each
-bench at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 70 C);
-`signoff run signoff/denmur.toml` runs the same decks with the same seeds. The whole-circuit rows run
-every analog block as transistors and fbctl in Icarus through ngspice's d_cosim.
+blocks as schematics. "Model" figures come from rtl/afe_model.sv under Verilator, with its block
+figures simulated on the same netlists at the same corner. `signoff run signoff/denmur.toml` judges
+every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V,
+70 C), and `signoff sim signoff/denmur.toml BENCH --corner C` gives the same figures bench by bench.
+The whole-circuit rows run every analog block as transistors and fbctl in Icarus through ngspice's
+d_cosim.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | Gain at 1 kHz from the pins, feedback holding | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | ac, extracted core |
-| Gain under mismatch, 30 samples | 17.5 to 18.5 dB | 18.038 to 18.044 | 18.038 to 18.043 | 18.039 to 18.044 | ac, extracted core |
+| Gain under mismatch, 30 samples | 17.5 to 18.5 dB | 18.038 to 18.044 | | | ac, extracted core |
 | Upper -3 dB frequency, 1 pF per output | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted core |
 | Input-referred noise, 20 Hz to 10 kHz (.noise estimate, hold state) | at most 15 uVrms (stretch 10) | 8.12 | 7.81 | 8.39 | noise, extracted core |
 | Noise referred to the MEMS source (not a row) | | 15.4 | 15.3 | 15.5 | noise, extracted core |
 | Analog power | at most 5 uW at tt | 3.32 | | | power, extracted core |
 | Gain of a 1 kHz tone of about 5 mV at the pins, 5 ms whole-circuit transient, normal mode, one injection at 2.99 ms | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted core |
 | Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.18 | 7.11 | 7.91 | testmode, extracted core |
+| Normal-mode high-pass corner, over one whole modulation period | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
+| Test-mode settling from 100 mV to 10 mV | at most 40 ms | 17.8 | 17.2 | 18.9 | model |
+| Offset across 8 phases of a 10 mV, 32 Hz tone, worst of 8 start states | at most 5 mV pp | 0.48 | 0.48 | 0.48 | model |
+| Model test-mode time constant against the transistor fit | within 15% | 0.85% | 1.40% | 2.93% | model and its own testmode run |
+| High-pass corner at 70 C over that at -20 C (stretch) | at most 1.5 | 1.004 | 1.007 | 0.977 | model |
+| Controller bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | ctl, Icarus |
+| Controller route violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 ns | 0; setup 31247.62 and 31249.00, hold 1.064 and 0.184 | | | flow, routed and extracted |
 | Phi pulses per inject event, short counts | exactly 1 | 1 | 1 | 1 | inject, extracted core |
 | Differential loop phase margin | at least 60 deg | 88.3 | 88.9 | 88.3 | stab, extracted core |
 | Common-mode loop phase margin | at least 45 deg | 90.0 | 89.8 | 89.9 | stab, extracted core |
 | Bias settling after supply ramps of 10 us and 1 ms | at most 500 us | 10.2 | 34.2 | 9.7 | startup, extracted OTA |
 | Least tail Vds, gates moved 60 mV either way for leakage | at least 150 mV | 237 | 182 | 288 | ac, extracted core |
-| The same, worst of 30 mismatch samples | at least 150 mV | 221 | 167 | 272 | ac, extracted core |
+| The same, worst of 30 mismatch samples | at least 150 mV | 221 | | | ac, extracted core |
 | Least output swing before a cascode leaves saturation, same gate moves | at least 150 mV | 311 | 297 | 326 | ac, extracted core |
-| The same, worst of 30 mismatch samples | at least 150 mV | 295 | 282 | 310 | ac, extracted core |
+| The same, worst of 30 mismatch samples | at least 150 mV | 295 | | | ac, extracted core |
 | Worst gate shift from junction leakage, gmin 1e-15 | at most 60 mV | 5.9 | 3.7 | 40.6 | leakage, schematic |
+| Gate shift after a 10 s test-mode power-up hold from 0.5 V below the references | at most 60 mV | 3.0 | 3.9 | 18.1 | model |
+| Output swing from vcm after that hold | at most 150 mV | 0.44 | 0.58 | 8.65 | model |
+| Differential offset from gate leakage, sides 50% apart | at most 40 mV | 0.86 | 1.12 | 16.8 | model |
 | Differential output offset, hold state, 30 samples (not a row) | | -1.45 to +1.42 | -1.41 to +1.39 | -1.47 to +1.43 | ac, extracted core |
 | OTA loop gain at 1 kHz in the front end's feedback | at least 23.5 dB | 42.9 | 41.0 | 44.7 | ota_block, extracted OTA |
 | Output common mode 47 cycles after a 100 mV start | within 10 mV | -5.1 | -1.4 | -4.6 | cmfb settle, extracted CMFB |
 | OTA area, bounding box | | 1864.2 um2 | | | signoff/ota.toml |
 | CMFB area, bounding box | | 424.2 um2 | | | signoff/cmfb.toml |
 
-`signoff run` judges the mismatch rows at tt, and `make crossings` runs them at every corner of the
-table. The OTA and CMFB rows come from their own configurations (signoff/ota.toml and signoff/cmfb.toml),
-which also run DRC, LVS and extraction. The specification's rows are the gain, its mismatch, the
-bandwidth, the noise, the power, the capture, the test-mode decay, the phase margins and the bias
-settling. The inject, headroom, window, leakage, OTA loop-gain and CMFB rows are the project's own. The curves, the layout and the
-block figures are in the datasheet (doc/datasheet.md), and every bench at eight crossings of the
-ranges is in doc/crossings.md.
+`signoff run` judges the mismatch rows at tt. The OTA and CMFB rows come from their own
+configurations (signoff/ota.toml and signoff/cmfb.toml), which also run DRC, LVS and extraction.
+The specification's rows are the gain, its mismatch, the bandwidth, the noise, the power, the
+capture, the test-mode decay, the model rows (high-pass corner, settling, phase offset, agreement
+and the hot-to-cold ratio), the phase margins, the bias settling and the controller's bench, reset
+test and flow. The inject, headroom, window, leakage, power-up, OTA loop-gain and CMFB rows are the
+project's own. The curves, the layout, the pacing sweep and the block figures are in the datasheet
+(doc/datasheet.md), and the model's equations in doc/model.md.
 
-When the layouts replaced the wire-load estimates (ac and noise benches at the three corners, the
-other blocks unchanged), the gain moved by under 0.01 dB, the bandwidth by -3.5 to +6.3 kHz and the
-noise by under 0.03 uVrms. The redrawn bias (design note on the bias reference mismatch) moved the
-power from 2.94 to 3.32 uW and cut the tail Vds spread under mismatch from 42 to 6 mV.
-
-The model rows (high-pass corner, test-mode settling, phase offset, model agreement), the
-controller's bench and flow, and the other open items are listed in signoff/pending, which CI prints.
+`make crossings` ran every transistor bench at eight crossings of the ranges (doc/crossings.md)
+before the pacing rework. The rework changes no transistor, and the inject, capture and power
+benches now run the new controller. The open items are listed in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -101,18 +112,25 @@ and 150 mV either side (bench/blocks/saf_leak.sp, schematic; doc/saf-phases.md).
 changes inject only on the rising edge of clk (or while rst_n is low), and clkgen latches it
 during ph1, so phi is high for exactly one ph2 after each inject event. In that phase the Cc top
 plates connect to the gate nodes, and each gate settles where vgate - vref equals vb - vcm, moved
-by the top-plate parasitic of Cc to vref + k (vcm - vref) with k between 0.09 and 0.17 (saf block bench, schematic).
+by the top-plate parasitic of Cc and the switches' charge to vref + k (vcm - vref), which the model
+bench reads from the saf at each corner (doc/model.md).
 
 The gate nodes have no DC path other than the injection. After power-up the host must hold
 test_mode high for at least five time constants of the input pins' own bias network (10 s with a
 100 Gohm, 20.5 pF MEMS pin), not just until the gates settle, because the floating pins drag the
-gates with them as they return to vcm. By hand calculation, the normal-mode gate time constant with settled pins is
-about a minute.
+gates with them as they return to vcm. The model rows powerup_hold and powerup_window run that
+sequence from gates 0.5 V below their references.
+
+In normal mode fbctl injects every 761 or 1279 cycles. A second-order delta-sigma modulator
+counting in cycles picks the count, and a triangle of +-160 cycles over 128 injections moves its
+input, so the mean interval is exactly 1000 cycles (fb = 16.000 Hz) while the instants spread over
+many periods of a tone near a multiple of fb. The design note on injection pacing gives the choice.
 
 ## Building and testing
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog, Magic and Netgen, the SKY130 PDK under
-$PDK_ROOT, Python 3, and `signoff`, the project's sign-off command. The last line of a `signoff run`
+The project needs ngspice 45 with d_cosim and Icarus Verilog, Verilator, Magic and Netgen, Yosys and
+OpenROAD with the OpenROAD flow scripts under $FLOW_HOME, the SKY130 PDK under $PDK_ROOT, Python 3,
+and `signoff`, the project's sign-off command. The last line of a `signoff run`
 is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on
 the pending list (signoff/pending).
 
@@ -121,11 +139,15 @@ the pending list (signoff/pending).
 
 Both targets set themselves up. `make setup` installs this package with its test extra (numpy,
 pytest) into the running Python once, and the build draws the OTA and the CMFB into build/layout
-with Magic and compiles the controller for d_cosim. .ci/run checks the tools and calls `make test`.
+with Magic, compiles the controller for d_cosim and builds the model's testbenches with Verilator
+(build/model). .ci/run checks the tools and calls `make test`. flow/run takes the controller through
+the stock OpenROAD flow on sky130_fd_sc_hd in about 2.5 minutes, as the bench flow.
 
-Two make targets run outside CI, and their results are committed:
+Four make targets run outside CI, and their results are committed:
 
     make crossings   # each block's shortest bench at the crossings of the ranges -> doc/crossings.md
+    make sweep       # phase offset against tone frequency on the model -> doc/sweep.csv
+    make powerup     # transistor power-up without a settled start -> doc/powerup.md
     make plots       # datasheet curves and layout pictures -> doc/plots, after pip install '.[plot]'
 
 ## Layout of the repository
@@ -133,10 +155,11 @@ Two make targets run outside CI, and their results are committed:
 | Folder | Contents |
 |---|---|
 | spice/ | one leaf a file (ota, cmfb, saf, bias, clkgen) and the top level afe |
-| rtl/ | fbctl and its d_cosim wrapper |
+| rtl/ | fbctl, its d_cosim wrapper, and the real-number model afe_model |
 | layout/ | Magic scripts that draw the OTA and the CMFB from the kit's device generators |
-| bench/ | sign-off decks, hold-state and MEMS includes, the crossings configuration, block benches in bench/blocks |
-| denmur/ | measurement scripts run after the decks, and the plot script |
+| bench/ | sign-off decks, hold-state and MEMS includes, the crossings and power-up configurations, block benches in bench/blocks, the model testbench in bench/model, the controller's Icarus benches in bench/ctl |
+| denmur/ | measurement scripts run after the decks, the model, controller and sweep commands, and the plot script |
+| flow/ | OpenROAD flow configuration, constraints and run script for fbctl |
 | signoff/ | configurations (the front end, and the drawn ota and cmfb), the copied limits, the pending list |
-| tests/ | pytest of the measurement scripts, and the planted faults in tests/faults |
+| tests/ | pytest of the measurement scripts and the model, test inputs in tests/cases, and the planted faults in tests/faults |
 | doc/ | design review, design notes on failures met, plots |

@@ -1,22 +1,170 @@
 # Denmur datasheet
 
-Denmur amplifies a capacitive MEMS microphone by Cin/Cf = 8 (18.1 dB) and holds its input bias
-through sample-and-average injection, which gives a high-pass corner of about 25 mHz in normal mode
-and about 25 Hz in test mode. The main results over the corners are in the README. This sheet adds
-the curves, the layout and the block figures behind them. The OTA and the CMFB are drawn in Magic and
-every bench simulates them extracted (capacitance only). The bias, saf and clkgen are simulated
-from their schematics with estimated wire loads.
+Denmur amplifies a capacitive MEMS microphone by Cin/Cf = 8 (18.1 dB) on SKY130. It is a fully
+differential, capacitively coupled amplifier around an inverter-based cascode OTA whose NMOS and
+PMOS inputs have gate nodes of their own. Its DC feedback is sample-and-average injection: each
+output is averaged on a switched capacitor at the 16 kHz sampling rate and injected back into the
+opposite side's gate nodes through a 10 fF capacitor 16 times a second on average, which is a
+feedback resistance of about 6 Tohm and a high-pass corner near 30 mHz. fbctl paces the injections
+by dividing the clock by 761 or 1279 cycles, chosen by a delta-sigma modulator whose input is slowly
+modulated, so that the mean interval is exactly 1000 cycles and the instants keep no fixed phase to
+an in-band tone. The test_mode pin makes fbctl inject on every cycle, which moves the corner to
+about 20 Hz for production test and for power-up.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| inp, inn | in | input pins from the MEMS source |
+| outp, outn | out | outputs, outp - outn = 8 (inp - inn), 1 pF each |
+| vcm | in | output common-mode reference, vdda/2 |
+| clk | in | 16 kHz sampling clock, rail to rail |
+| vba, vbb | out | averaged feedback nodes, for the saturation comparators of later work |
+| vdda, vssa | supply | analog supply and ground |
+| rst_n | in | fbctl reset, active low, digital supply |
+| test_mode | in | fbctl injects on every cycle while high, digital supply |
+
+fbctl's inject output drives clkgen's inject input inside the front end.
+
+## Operating conditions
+
+| Parameter | Value |
+|---|---|
+| Analog supply vdda | 1.62 to 1.98 V |
+| Digital supply | equal to vdda at the sign-off corners |
+| Temperature | -20 to 70 C |
+| Sampling clock clk | 16 kHz |
+| Load | 1 pF on each output |
+| Source | MEMS capacitance of about 4 pF per pin with 0.5 pF of pad, biased to vcm through 100 Gohm |
+
+## Power-up
+
+The gate nodes have no DC path other than the injection, and the input pins return to vcm only
+through their own bias network (100 Gohm and 20.5 pF, 2 s). After power-up the host must hold
+test_mode high for five time constants of that network (10 s with the source above), then release
+it. A shorter hold leaves the pins away from vcm, and as they return they drag the gate nodes past
+the tail headroom, where normal-mode injection takes about a minute to bring them back.
+
+On the model, with every gate node starting 0.5 V below its reference and the pins at vcm, 10 s of
+test mode and 30 s of normal mode leave the gate nodes within 3.0, 3.9 and 18.1 mV of their settled
+levels after the release and the outputs within 0.4, 0.6 and 8.6 mV of vcm at tt, ss_cold and
+ff_hot (rows powerup_hold, at most 60 mV, and powerup_window, at most 150 mV). A whole-circuit
+transistor run of power-up in test mode with no settled start (`make powerup`, doc/powerup.md)
+brings the outputs back inside vcm plus and minus 150 mV within 8.6 ms at tt and 9.5 ms at
+ss_cold, and the gate nodes within 10 mV of their settled levels within about 117 ms. It leaves
+the pins 190 mV below vcm after 150 ms, which is why the hold lasts seconds.
+
+## Results
+
+Each row is held at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 70 C)
+by `signoff run signoff/denmur.toml`, unless it names fewer corners. "Extracted" means the OTA and
+CMFB extracted from their layouts with the bias, saf and clkgen as schematics. The model takes its
+block figures from simulations of the same netlists at the same corner. The same figures come from
+`signoff sim signoff/denmur.toml BENCH --corner C`.
+
+| Row | Limit | tt | ss_cold | ff_hot | Bench, source |
+|---|---|---|---|---|---|
+| gain | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | ac, extracted |
+| gain_mismatch, 30 samples at tt | 17.5 to 18.5 dB | 18.038 to 18.044 | | | ac, extracted |
+| bandwidth | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted |
+| noise, .noise estimate in the hold state | at most 15 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
+| noise_stretch | at most 10 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
+| power, tt only | at most 5 uW | 3.32 | | | power, extracted |
+| capture_typical and capture | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted |
+| test_tau | 3.5 to 12 ms | 7.18 | 7.11 | 7.91 | testmode, extracted |
+| diff_phase_margin | at least 60 deg | 88.3 | 88.9 | 88.3 | stab, extracted |
+| cm_phase_margin | at least 45 deg | 90.0 | 89.8 | 89.9 | stab, extracted |
+| bias_startup | at most 500 us | 10.2 | 34.2 | 9.7 | startup, extracted |
+| hp_corner | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
+| test_settle | at most 40 ms | 17.8 | 17.2 | 18.9 | model |
+| phase_offset | at most 5 mV | 0.48 | 0.48 | 0.48 | model |
+| model_agreement | at most 15% | 0.85 | 1.40 | 2.93 | model against its own testmode run, extracted |
+| hp_ratio_stretch | at most 1.5 | 1.004 | 1.007 | 0.977 | model |
+| area_ota, area_cmfb (stretch, no limit) | | 1864.2 um2, 424.2 um2 | | | layout |
+| ctl_bench, tt only | 0 failures | 0 | | | ctl, Icarus |
+| ctl_reset, tt only | 0 unknown outputs | 0 | | | ctl, Icarus |
+| flow_route, tt only | 0 violations | 0 | | | flow, routed |
+| flow_setup_slow and flow_setup_fast, tt only | at least 0 ns | 31247.62, 31249.00 | | | flow, routed and extracted |
+| flow_hold_slow and flow_hold_fast, tt only | at least 0 ns | 1.064, 0.184 | | | flow, routed and extracted |
+| inject_once, inject_never_missed | exactly 1 phi pulse | 1 | 1 | 1 | inject, extracted |
+| inject_no_stray | 0 | 0 | 0 | 0 | inject, extracted |
+| tail_headroom, gates moved 60 mV either way | at least 150 mV | 237 | 182 | 288 | ac, extracted |
+| tail_headroom_mismatch, 30 samples at tt | at least 150 mV | 221 | | | ac, extracted |
+| output_window, gates moved 60 mV either way | at least 150 mV | 311 | 297 | 326 | ac, extracted |
+| output_window_mismatch, 30 samples at tt | at least 150 mV | 295 | | | ac, extracted |
+| gate_leakage_shift, gmin 1e-15 | at most 60 mV | 5.9 | 3.7 | 40.6 | leakage, schematic saf |
+| powerup_hold | at most 60 mV | 3.0 | 3.9 | 18.1 | model |
+| powerup_window | at most 150 mV | 0.44 | 0.58 | 8.65 | model |
+| leakage_offset, sides 50% apart | at most 40 mV | 0.86 | 1.12 | 16.8 | model |
+
+The rows from gain to flow_hold are the specification's. The rows from inject_once on are the
+project's own. The OTA's loop gain (ota_loop_gain) and the CMFB's residual (cm_residual) are held
+by signoff/ota.toml and signoff/cmfb.toml, which also run DRC, LVS and extraction. The flow's setup
+slack is large because clk runs at 62.5 us.
 
 ## Curves
 
 The plots are drawn by denmur/plots.py (`make plots`) from typical-corner runs of the benches they
-name, with the OTA and the CMFB extracted and the other blocks as schematics.
+name and from the sweep's table (`make sweep`).
 
 ![Gain from the pins, hold state](plots/ac_gain.png)
 
+![Input-referred noise density, hold state (.noise estimate)](plots/noise.png)
+
 ![Whole-circuit capture of a 1 kHz tone](plots/capture.png)
 
-![Test-mode decay from a 100 mV differential offset](plots/testmode.png)
+![Test-mode decay from a 100 mV differential offset, transistors and model](plots/testmode.png)
+
+![Power-up on the model](plots/powerup_model.png)
+
+![Power-up of the whole circuit in test mode from supplies at 0, transistors, tt (make powerup)](plots/powerup_transistor.png)
+
+![Phase offset against tone frequency for three pacings, model](plots/phase_offset.png)
+
+## Phase offset against tone frequency
+
+`make sweep` ran the model from 20 to 200 Hz in 0.125 Hz steps, and at every tone from 200 Hz to
+10 kHz at which the pacing screen finds both counts within 0.08 of a tone cycle, with 0.125 and
+0.25 Hz either side. Each point is the worst spread over 8 tone phases of a 10 mV tone at the pins
+for start states 0 and 4, after 26 s of settling and over 400 s, with block figures from the model
+bench at tt (doc/sweep.md, and the table doc/sweep.csv). The sign-off row itself, at 32 Hz over
+all eight start states, reads 0.48 mV at every corner.
+
+From 20 to 200 Hz the product pacing stays under 5 mV at every point, with a median of 0.78 mV and
+a worst of 3.61 mV at 62.75 Hz. Three in-band tones miss the limit. Each is a lock of the two
+counts, where f X1 / fs and f X2 / fs both lie within 0.003 of whole numbers:
+
+| Tone | f X1 / fs, f X2 / fs | Offset over 8 phases |
+|---|---|---|
+| 988.24 Hz | 47.003, 78.997 | 9.42 mV |
+| 2501.96 Hz | 119.000, 200.000 | 16.75 mV |
+| 5003.92 Hz | 238.000, 400.001 | 7.04 mV |
+
+Each lock is narrow: 0.125 Hz to either side every one of them reads under 5 mV. For comparison, a
+fixed 1000-cycle rate reads 157.5 mV at 32 Hz and 132 to 155 mV at the other multiples of 16 Hz
+up to 192 Hz, and the pacing first landed (953 and 1033 cycles, mean rate 16.06 Hz) reads 146.0 mV
+at 32.12 Hz and 128.5 mV at 48.18 Hz.
+
+## Controller
+
+fbctl divides clk by X1 = 761 or X2 = 1279. A second-order delta-sigma modulator counting in
+cycles (full scale 518) chooses the count, and its input, 239 cycles, is moved by a triangle of
++-160 stepped by 5 at each injection (period 128 injections, 8 s). The mean interval is therefore
+exactly 1000 cycles over each whole modulation period, up to the modulator's bounded error, and fb
+is 16.000 Hz. While test_mode is high, inject is high on every cycle. inject changes only at a
+rising edge of clk, and an asynchronous reset clears it. The design note on injection pacing gives
+the choice of counts and modulation.
+
+The ctl bench (bench/ctl, Icarus) runs fbctl around the model and checks every normal-mode
+interval, the cycle count over whole modulation periods against 1000 per injection plus the
+modulator's change of error, inject on every test-mode cycle, the edge on
+which inject moves, and the test-mode decay of the model's offset. Its reset test checks inject on
+both clock edges for known levels after reset in either mode. flow/run takes fbctl through the
+stock OpenROAD flow on sky130_fd_sc_hd (doc/flow.md): 520 cells with 58 flip-flops, 5393 um2 of
+cells on a 104.6 um square die, no route violation, and at least 1.06 ns of hold slack at the slow
+corner and 0.18 ns at the fast one with a 5% derate.
+
+![Routed controller](plots/fbctl_layout.png)
 
 ## Layout
 
@@ -43,26 +191,9 @@ Offsets are untrimmed. Over the 30 fixed-seed mismatch samples of the ac bench (
 their settled level, extracted OTA and CMFB) the differential output offset spans -1.45 to +1.42 mV
 at tt (sigma 0.70 mV), -1.41 to +1.39 mV at ss_cold and -1.47 to +1.43 mV at ff_hot. The output
 common mode sits -15.5 to +6.8 mV from vcm at tt. These are figures without a limit, from
-`signoff sim signoff/denmur.toml ac --corner C`. Charge injection and leakage mismatch of the saf
-add to them in operation, and are not in this figure.
-
-## Operating conditions
-
-| Parameter | Value |
-|---|---|
-| Analog supply vdda | 1.62 to 1.98 V |
-| Temperature | -20 to 70 C |
-| Sampling clock clk | 16 kHz, rail to rail |
-| vcm | vdda/2 |
-| Load | 1 pF on each output |
-| Source | MEMS capacitance of about 4 pF per pin, biased through 100 Gohm |
-
-## Power-up
-
-The gate nodes settle only through injection. After power-up the host holds test_mode high for at
-least five time constants of the pins' own bias network (10 s for a 100 Gohm, 20.5 pF pin), then
-releases it. A shorter hold leaves the pins away from vcm, and as they return they drag the gate
-nodes past the tail headroom.
+`signoff sim signoff/denmur.toml ac --corner C`. In normal mode the leakage of the saf adds to
+them. With the two sides' junction currents 50% apart, the model reads 0.86, 1.12 and 16.8 mV at
+tt, ss_cold and ff_hot (row leakage_offset).
 
 ## Block figures
 
@@ -74,13 +205,13 @@ nodes past the tail headroom.
 | clkgen | non-overlap gap, least | 42.7 ns | 55.5 ns | 36.3 ns | schematic, bench/blocks/clkgen_tt.sp, by hand |
 | clkgen | power | 29.5 nW | 23 nW | 46 nW | schematic, bench/blocks/clkgen_tt.sp, by hand |
 | saf | Cc_eff from the charge of one injection | 11.5 fF | 13.5 fF | 9.4 fF | schematic, bench/leakage.sp |
-| saf | equilibrium shift k | 0.16 to 0.17 | 0.11 | 0.09 | schematic, bench/blocks/saf_tt.sp, by hand |
+| saf | rest level of a gate node from its reference with vb at vcm, k (vcm - vref), NMOS / PMOS gates | 8.5 / -27.5 mV | 4.2 / 5.7 mV | 9.6 / -76.3 mV | schematic, bench/leakage.sp in the model bench |
 | saf | net leakage into a gate node, gmin 1e-15, worst node | 1.1 fA | 0.8 fA | -6.1 fA (PMOS gates) | schematic, bench/leakage.sp |
 | saf | gate shift from leakage (row gate_leakage_shift, at most 60 mV) | 5.9 mV | 3.7 mV | 40.6 mV | schematic, bench/leakage.sp |
 | cmfb | output common mode 47 cycles after a 100 mV start (row cm_residual, within 10 mV) | -5.1 mV | -1.4 mV | -4.6 mV | extracted, signoff/cmfb.toml |
 
-The hold-state benches and the settled start of the whole-circuit benches use k = 0.15, the middle
-of the measured range. The bias references are set so that the settled gates keep the tails in
+The hold-state benches and the settled start of the whole-circuit benches use k = 0.15. The model
+takes the rest level from the leakage deck at each corner instead. The bias references are set so that the settled gates keep the tails in
 saturation with a further 60 mV of leakage shift either way, in every one of 30 mismatch samples
 (rows tail_headroom, output_window, tail_headroom_mismatch and output_window_mismatch).
 

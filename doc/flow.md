@@ -15,20 +15,20 @@ The platform has one set of extraction rules, so both corners see the same typic
 
 ## Results
 
-These come from the routed and extracted layout, made by `flow/run` in build/flow (about 2.5 minutes), with the same figures from `signoff sim` of the flow bench at tt.
+These come from the routed and extracted layout, made by `signoff sim signoff/denmur.toml flow --corner tt` (about 2 minutes) with the product pacing.
 
 | Quantity | Value |
 |---|---|
-| Standard cells, without fill and taps | 516 |
+| Standard cells, without fill and taps | 520 |
 | Flip-flops | 58 |
-| Cell area, with taps | 5371 um2 |
+| Cell area, with taps | 5393 um2 |
 | Die | 104.6 um by 104.6 um, 52% utilised |
 | Route violations | 0 |
-| Setup slack, slow | 31247.67 ns |
-| Hold slack, slow | 0.883 ns |
-| Setup slack, fast | 31249.02 ns |
-| Hold slack, fast | 0.161 ns |
+| Setup slack, slow | 31247.62 ns |
+| Hold slack, slow | 1.064 ns |
+| Setup slack, fast | 31249.00 ns |
+| Hold slack, fast | 0.184 ns |
 
-At both corners the worst setup path is inject against its half-period budget. The worst hold path at the fast corner runs between two flip-flops of the pacing logic, and at the slow corner it is the removal check of the reset at the divide counter.
+At both corners the worst setup path is inject against its half-period budget, and the worst hold path runs from a register of the modulation back to itself.
 
 ![Routed controller](plots/fbctl_layout.png)

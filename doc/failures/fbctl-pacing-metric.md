@@ -4,4 +4,4 @@ We searched x1 and x2 (both prime, x1 from 401 to 999, x1 + x2 within 30 of 2000
 
 The cause is in the metric as much as in the pair. Near every tone where f times the mean period is a whole number of cycles (multiples of about 16 Hz), the phase of the tone at the injections moves only by the DSM's accumulated error times f (x2 - x1)/fs. That error spans one or two counts, so the phases cover a small arc unless x2 - x1 is several hundred. A wide step then makes f (x2 - x1)/fs cross whole numbers inside the band, where the choice of count no longer moves the phase at all. Random phases would still give about 0.1 over 100 injections.
 
-The controller keeps the best pair found (953, 1033, 554) for now. The pacing is to be reworked with the model, which measures the phase offset itself (limit 5 mV peak to peak), so the row phase_offset stays pending until then. The search was run once by hand and is not part of CI.
+The controller kept the best pair found (953, 1033, 554) until the model was built. On the model that pacing reads 134 mV peak to peak at 32.12 Hz, twice its mean rate (tests/test_pacing_model.py). The pacing was then reworked on the model itself, with a mean interval of exactly 1000 cycles and a slow modulation of the DSM input (design note on injection pacing). The search was run once by hand and is not part of CI.
