@@ -49,6 +49,8 @@ def compose(deck, header, netlist, temp=None):
     title, body = lines[0], lines[1:]
     header_lines = header.splitlines()
     if temp is not None:
+        if not any(line.startswith(".temp") for line in header_lines):
+            raise MeasurementError("the header sets no .temp to replace")
         header_lines = [f".temp {temp}" if line.startswith(".temp") else line for line in header_lines]
     text = "\n".join([title] + header_lines + netlist.splitlines() + body) + "\n"
     return text.replace("$ROOT", str(ROOT))

@@ -156,3 +156,8 @@ def test_compose_drops_leaf_cells_and_keeps_the_title(tmp_path):
     assert not any(line.startswith(".include") and "ota.spice" in line for line in lines)
     assert any(line.startswith(".subckt afe_core") for line in lines)
     assert "$ROOT" not in deck
+
+
+def test_compose_needs_a_temperature_to_replace():
+    with pytest.raises(MeasurementError):
+        compose(ROOT / "bench/testmode.sp", "* header\n", "* cells\n", temp=70)
