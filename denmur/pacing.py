@@ -1,4 +1,6 @@
 import math
+import re
+from pathlib import Path
 
 from .waves import MeasurementError
 
@@ -28,6 +30,18 @@ def screen(x1, x2, low=20.0, high=10e3, tolerance=0.08, fs=FS):
             if distance < tolerance:
                 flagged.append((frequency, distance))
     return flagged
+
+
+def parameter_defaults(path, names):
+    """Integer defaults of the named parameters of a SystemVerilog file."""
+    text = Path(path).read_text()
+    values = {}
+    for name in names:
+        match = re.search(rf"(?:parameter|localparam) int {name} = (\d+)", text)
+        if not match:
+            raise MeasurementError(f"{path} gives no default {name}")
+        values[name] = int(match.group(1))
+    return values
 
 
 def co_prime(x1, x2):

@@ -1,12 +1,11 @@
 import argparse
 import os
-import re
 import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from .pacing import parse_offsets, phase_spread, screen
+from .pacing import parameter_defaults, parse_offsets, phase_spread, screen
 from .waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -40,11 +39,8 @@ def tones_for(pacing, x1, x2):
 
 
 def product_counts():
-    text = (ROOT / "rtl/fbctl.sv").read_text()
-    counts = [re.search(rf"parameter int {name} = (\d+)", text) for name in ("X1", "X2")]
-    if not all(counts):
-        raise MeasurementError("rtl/fbctl.sv gives no default X1 and X2")
-    return int(counts[0].group(1)), int(counts[1].group(1))
+    counts = parameter_defaults(ROOT / "rtl/fbctl.sv", ["X1", "X2"])
+    return counts["X1"], counts["X2"]
 
 
 def block_parameters(command_file):

@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from denmur.model import compose, hp_corner, settle_time
-from denmur.pacing import co_prime, lock_distance, parse_offsets, phase_spread, screen
+from denmur.pacing import co_prime, lock_distance, parameter_defaults, parse_offsets, phase_spread, screen
 from denmur.waves import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -161,3 +161,11 @@ def test_compose_drops_leaf_cells_and_keeps_the_title(tmp_path):
 def test_compose_needs_a_temperature_to_replace():
     with pytest.raises(MeasurementError):
         compose(ROOT / "bench/testmode.sp", "* header\n", "* cells\n", temp=70)
+
+
+def test_parameter_defaults_need_every_name(tmp_path):
+    source = tmp_path / "pacing.sv"
+    source.write_text("module m #(\n  parameter int X1 = 761,\n  parameter int X2 = 1279\n);\nendmodule\n")
+    assert parameter_defaults(source, ["X1", "X2"]) == {"X1": 761, "X2": 1279}
+    with pytest.raises(MeasurementError):
+        parameter_defaults(source, ["X1", "SWING"])

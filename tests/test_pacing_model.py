@@ -1,10 +1,9 @@
-import re
 import subprocess
 from pathlib import Path
 
 import pytest
 
-from denmur.pacing import parse_offsets, phase_spread
+from denmur.pacing import parameter_defaults, parse_offsets, phase_spread
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMIT_MV = 5.0
@@ -28,17 +27,6 @@ def test_fixed_rate_fails_at_32_hz():
     assert worst_spread_mv("fixed_tb", 32.0) > 10 * LIMIT_MV
 
 
-def defaults(path, names):
-    text = (ROOT / path).read_text()
-    values = {}
-    for name in names:
-        match = re.search(rf"(?:parameter|localparam) int {name} = (\d+)", text)
-        if not match:
-            pytest.fail(f"{path} gives no default {name}")
-        values[name] = int(match.group(1))
-    return values
-
-
 def test_model_testbench_paces_as_the_product():
     names = ["X1", "X2", "MEAN_COUNT", "SWING", "STEP"]
-    assert defaults("bench/model/model_tb.sv", names) == defaults("rtl/fbctl.sv", names)
+    assert parameter_defaults(ROOT / "bench/model/model_tb.sv", names) == parameter_defaults(ROOT / "rtl/fbctl.sv", names)
