@@ -9,12 +9,16 @@ module fbctl #(
   parameter int START = 0,                      // reset state, eighths of the modulation period
   parameter int COUNT_BITS = 11,
   parameter int STATE_BITS = 15,                // DSM errors and modulation, two's complement
-  parameter int FIRST_COUNT = X1                // cycles from reset to the first injection
+  parameter int FIRST_COUNT = X1,               // cycles from reset to the first injection
+  parameter int PERSIST = 400,                  // consecutive cycles of one decision that start recovery
+  parameter int HOLD = 2048                     // recovery cycles after every decision has cleared
 ) (
   input  logic clk,
   input  logic rst_n,
   input  logic test_mode,
-  output logic inject
+  input  logic [3:0] sat,                       // {vbb low, vbb high, vba low, vba high}
+  output logic inject,
+  output logic recovering
 );
 
   // The DSM counts in cycles, so its full scale is X2 - X1 and its mean input
@@ -28,6 +32,13 @@ module fbctl #(
   localparam int START_LEVEL = START_POSITION <= PERIOD / 2 ? STEP * START_POSITION - SWING
                                                             : 3 * SWING - STEP * START_POSITION;
   localparam bit START_RISING = START_POSITION < PERIOD / 2;
+
+  localparam int RUN_BITS = $clog2(PERSIST + 1);
+  localparam int HOLD_BITS = HOLD > 0 ? $clog2(HOLD + 1) : 1;
+
+  if (PERSIST < 1 || HOLD < 0) begin : timing_check
+    $error("fbctl needs PERSIST of at least 1 and HOLD of at least 0");
+  end
 
   typedef logic signed [STATE_BITS-1:0] state_t;
 
@@ -62,7 +73,49 @@ module fbctl #(
     next_modulation = rising ? modulation + state_t'(STEP) : modulation - state_t'(STEP);
   end
 
+  // SATURATION DECISIONS
+  // Each decision keeps its own run, because a clipped bass tone sets the high and the
+  // low decision of one vb in turn with almost no gap, and their OR would look like a fault.
+  logic [3:0][RUN_BITS-1:0] run, next_run;     // consecutive cycles each decision has been set
+  logic [HOLD_BITS-1:0] remaining;              // hold cycles left once every decision has cleared
+  logic persistent, recovery_cycle;
+
+  always_comb begin
+    persistent = 1'b0;
+    for (int i = 0; i < 4; i++) begin
+      if (!sat[i])
+        next_run[i] = '0;
+      else if (run[i] == RUN_BITS'(PERSIST))
+        next_run[i] = run[i];
+      else
+        next_run[i] = run[i] + 1'b1;
+      persistent |= next_run[i] == RUN_BITS'(PERSIST);
+    end
+    recovery_cycle = recovering ? (|sat || remaining != '0) : persistent;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      run <= '0;
+      remaining <= '0;
+      recovering <= 1'b0;
+    end else if (test_mode) begin
+      run <= '0;
+      remaining <= '0;
+      recovering <= 1'b0;
+    end else begin
+      run <= next_run;
+      recovering <= recovery_cycle;
+      if (|sat)
+        remaining <= HOLD_BITS'(HOLD);
+      else if (remaining != '0)
+        remaining <= remaining - 1'b1;
+    end
+  end
+
   // COUNTER AND INJECT
+  // A recovery cycle injects and leaves the pacing state alone, so the pacing resumes
+  // where it stopped.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       count <= COUNT_BITS'(FIRST_COUNT - 1);
@@ -73,6 +126,8 @@ module fbctl #(
       rising <= START_RISING;
     end else if (test_mode) begin
       count <= COUNT_BITS'(X1 - 1);
+      inject <= 1'b1;
+    end else if (recovery_cycle) begin
       inject <= 1'b1;
     end else if (count == '0) begin
       count <= choose_long ? COUNT_BITS'(X2 - 1) : COUNT_BITS'(X1 - 1);

@@ -10,6 +10,11 @@ module ctl_tb;
   localparam real START_OFFSET = 0.1;
   localparam real SETTLE_LEVEL = 0.01;
   localparam int SHOWN = 10;                    // failures printed of each kind
+  localparam int QUICK_PERSIST = 8;
+  localparam int QUICK_HOLD = 12;
+  localparam int ALTERNATE_RUNS = 6;
+  localparam int PRODUCT_LINGER = 100;          // cycles the product decision stays set after entry
+  localparam int TAIL_CYCLES = 200;             // quick pacing compared after the last recovery
 
   // CHECKS
   typedef enum int {
@@ -17,6 +22,10 @@ module ctl_tb;
     RESUMED_INTERVAL, RESUMED_WIDTH, RESUMED_MEAN,
     TEST_INJECT, TEST_SETTLE, TEST_FALL,
     INJECT_EDGE, INJECT_KNOWN,
+    ENTRY, SHORT_RUN, ALTERNATE, EACH_DECISION, RECOVERY_INJECT, EXIT, RETURN,
+    TEST_OVERRIDE, RESET_OVERRIDE, PACING_KEPT, RECOVERING_KNOWN, RECOVERING_EDGE,
+    PRODUCT_ENTRY, PRODUCT_EXIT, RECOVERED_INSTANTS,
+    RECOVERED_INTERVAL, RECOVERED_WIDTH, RECOVERED_MEAN,
     CHECKS
   } check_t;
 
@@ -24,7 +33,16 @@ module ctl_tb;
     "interval after reset", "pulse width after reset", "mean interval after reset",
     "interval after test mode", "pulse width after test mode", "mean interval after test mode",
     "inject in test mode", "settling in test mode", "decay in test mode",
-    "inject on a rising clk edge", "inject known"
+    "inject on a rising clk edge", "inject known",
+    "entry after PERSIST decisions", "no entry after PERSIST - 1 decisions",
+    "no entry on alternating decisions", "entry on each decision alone", "inject in recovery",
+    "exit after HOLD", "decision returning in hold",
+    "test mode in recovery", "reset in recovery", "injections against the reference after recovery",
+    "recovering known",
+    "recovering on a rising clk edge",
+    "entry after PERSIST decisions, product", "exit after HOLD, product",
+    "injections against the reference after recovery, product",
+    "interval after recovery", "pulse width after recovery", "mean interval after recovery"
   };
   int seen [CHECKS];
   int missed [CHECKS];
@@ -45,7 +63,8 @@ module ctl_tb;
   logic rst_n = 1'b1;
   logic test_mode = 1'b0;
   logic load = 1'b0;
-  logic inject;
+  logic [3:0] sat = '0;
+  logic inject, recovering, reference_inject;
   real source = 0.0;
   real start_offset = 0.0;
   real start_gate = 0.0;
@@ -56,12 +75,39 @@ module ctl_tb;
   logic model_on = 1'b0;                        // changed only while clk is low
   wire model_clk = clk & model_on;
 
-  fbctl controller (.clk(clk), .rst_n(rst_n), .test_mode(test_mode), .inject(inject));
+  fbctl controller (
+    .clk(clk), .rst_n(rst_n), .test_mode(test_mode), .sat(sat), .inject(inject), .recovering(recovering)
+  );
+
+  // Never recovers, so the controller's injections after a recovery can be compared with
+  // this one's, delayed by the recovery cycles.
+  fbctl reference (
+    .clk(clk), .rst_n(rst_n), .test_mode(test_mode), .sat(4'b0), .inject(reference_inject), .recovering()
+  );
 
   afe_model front_end (
     .clk(model_clk), .load(load), .inject(inject), .source_p(source), .source_n(source),
     .start_offset(start_offset), .start_gate(start_gate),
     .outp(outp), .outn(outn), .vod(vod), .gate_shift(gate_shift), .pin_scale(pin_scale)
+  );
+
+  // QUICK LANE
+  // Short counts, persistence and hold, so that every recovery case takes tens of cycles.
+  logic quick_rst_n = 1'b1;
+  logic quick_test_mode = 1'b0;
+  logic [3:0] quick_sat = '0;
+  logic quick_inject, quick_recovering, quick_reference_inject;
+
+  fbctl #(.X1(3), .X2(5), .MEAN_COUNT(4), .SWING(0), .STEP(0), .PERSIST(QUICK_PERSIST),
+          .HOLD(QUICK_HOLD)) quick (
+    .clk(clk), .rst_n(quick_rst_n), .test_mode(quick_test_mode), .sat(quick_sat),
+    .inject(quick_inject), .recovering(quick_recovering)
+  );
+
+  fbctl #(.X1(3), .X2(5), .MEAN_COUNT(4), .SWING(0), .STEP(0), .PERSIST(QUICK_PERSIST),
+          .HOLD(QUICK_HOLD)) quick_reference (
+    .clk(clk), .rst_n(quick_rst_n), .test_mode(quick_test_mode), .sat(4'b0),
+    .inject(quick_reference_inject), .recovering()
   );
 
   always #(HALF_PERIOD_NS) clk = ~clk;
@@ -95,12 +141,110 @@ module ctl_tb;
                                     inject, $realtime, last_rise));
     end
 
+  always @(recovering)
+    if (armed) begin
+      if ($realtime == last_rise && clk === 1'b1)
+        pass(RECOVERING_EDGE);
+      else
+        fail(RECOVERING_EDGE, $sformatf("recovering went to %b at %0t ns, last rising edge at %0t ns",
+                                        recovering, $realtime, last_rise));
+    end
+
   // CYCLE SAMPLES
   // Each falling edge reads the inject level that the model takes at the next rising
   // edge, and the DSM's error difference after any decision at the last one.
   longint cycle = 0;
   int residual = 0;
   int residual_before = 0;
+
+  // LANES
+  localparam int QUICK = 0, PRODUCT = 1;
+
+  function automatic logic lane_recovering(int lane);
+    return lane == PRODUCT ? recovering : quick_recovering;
+  endfunction
+
+  function automatic logic lane_inject(int lane);
+    return lane == PRODUCT ? inject : quick_inject;
+  endfunction
+
+  function automatic int lane_persist(int lane);
+    return lane == PRODUCT ? controller.PERSIST : quick.PERSIST;
+  endfunction
+
+  function automatic int lane_hold(int lane);
+    return lane == PRODUCT ? controller.HOLD : quick.HOLD;
+  endfunction
+
+  task automatic drive(int lane, logic [3:0] value);
+    if (lane == PRODUCT)
+      sat = value;
+    else
+      quick_sat = value;
+  endtask
+
+  // RECOVERY WATCH
+  // Each lane pushes its reference's inject level into a delay line every cycle and takes
+  // one out every cycle that it does not recover, so after a recovery it is compared with
+  // the reference as many cycles back as it spent recovering. Test mode after a recovery
+  // leaves the two pacings apart, so the comparison stops until the lane is reset.
+  logic quick_delay [$];
+  logic product_delay [$];
+  int recovery_cycles [2] = '{0, 0};
+  logic tracking [2] = '{1'b1, 1'b1};
+
+  task automatic realign(int lane);
+    if (lane == PRODUCT)
+      product_delay.delete();
+    else
+      quick_delay.delete();
+    recovery_cycles[lane] = 0;
+    tracking[lane] = 1'b1;
+  endtask
+
+  task automatic watch(int lane);
+    logic now_recovering, now_inject, delayed, lane_test_mode;
+    check_t kept_check;
+
+    now_recovering = lane_recovering(lane);
+    now_inject = lane_inject(lane);
+    lane_test_mode = lane == PRODUCT ? test_mode : quick_test_mode;
+    kept_check = lane == PRODUCT ? RECOVERED_INSTANTS : PACING_KEPT;
+
+    if (now_recovering === 1'b0 || now_recovering === 1'b1)
+      pass(RECOVERING_KNOWN);
+    else
+      fail(RECOVERING_KNOWN, $sformatf("lane %0d: recovering is %b at cycle %0d", lane, now_recovering, cycle));
+    if (now_recovering === 1'b1) begin
+      if (now_inject === 1'b1)
+        pass(RECOVERY_INJECT);
+      else
+        fail(RECOVERY_INJECT, $sformatf("lane %0d: inject is %b at cycle %0d", lane, now_inject, cycle));
+    end
+
+    if (lane_test_mode && recovery_cycles[lane] > 0)
+      tracking[lane] = 1'b0;
+    if (!tracking[lane])
+      return;
+
+    if (lane == PRODUCT)
+      product_delay.push_back(reference_inject);
+    else
+      quick_delay.push_back(quick_reference_inject);
+    if (now_recovering === 1'b1) begin
+      recovery_cycles[lane]++;
+      return;
+    end
+
+    delayed = lane == PRODUCT ? product_delay.pop_front() : quick_delay.pop_front();
+    if (recovery_cycles[lane] == 0)
+      return;
+    if (now_inject === delayed)
+      pass(kept_check);
+    else
+      fail(kept_check, $sformatf("lane %0d: inject %b at cycle %0d, reference %b %0d cycles before",
+                                 lane, now_inject, cycle, delayed, recovery_cycles[lane]));
+  endtask
 
   task automatic next_cycle();
     @(negedge clk);
@@ -111,6 +255,163 @@ module ctl_tb;
       pass(INJECT_KNOWN);
     else
       fail(INJECT_KNOWN, $sformatf("inject is %b at cycle %0d", inject, cycle));
+    watch(QUICK);
+    watch(PRODUCT);
+  endtask
+
+  // RECOVERY STEPS
+  // A step sets the lane's decisions before a rising edge and reads recovering after it.
+  task automatic step(int lane, logic [3:0] value, logic expected, check_t check);
+    logic now_recovering;
+
+    drive(lane, value);
+    next_cycle();
+    now_recovering = lane_recovering(lane);
+    if (now_recovering === expected)
+      pass(check);
+    else
+      fail(check, $sformatf("lane %0d: recovering is %b at cycle %0d with sat %b, %b expected",
+                            lane, now_recovering, cycle, value, expected));
+  endtask
+
+  // Exactly PERSIST cycles of one decision, with recovery and inject from the last.
+  task automatic enter(int lane, int decision, check_t check);
+    int persist = lane_persist(lane);
+
+    for (int count = 1; count <= persist; count++)
+      step(lane, 4'b1 << decision, count == persist, check);
+    if (lane_inject(lane) === 1'b1)
+      pass(check);
+    else
+      fail(check, $sformatf("lane %0d: inject is %b at the entry, cycle %0d", lane, lane_inject(lane), cycle));
+  endtask
+
+  // Exactly HOLD clear cycles in recovery, then the pacing again.
+  task automatic leave(int lane, check_t check);
+    int hold = lane_hold(lane);
+
+    for (int count = 1; count <= hold + 1; count++)
+      step(lane, 4'b0, count <= hold, check);
+  endtask
+
+  task automatic idle(int lane, int cycles, check_t check);
+    repeat (cycles)
+      step(lane, 4'b0, 1'b0, check);
+  endtask
+
+  task automatic reset_quick();
+    quick_rst_n = 1'b0;
+    realign(QUICK);
+    next_cycle();
+    quick_rst_n = 1'b1;
+  endtask
+
+  // QUICK RECOVERY CASES
+  task automatic run_quick();
+    int persist = quick.PERSIST;
+    int hold = quick.HOLD;
+
+    reset_quick();
+    idle(QUICK, 5, SHORT_RUN);
+
+    // A run one short of PERSIST, cleared for one cycle, never adds to the next.
+    for (int decision = 0; decision < 4; decision++)
+      repeat (3) begin
+        for (int count = 1; count < persist; count++)
+          step(QUICK, 4'b1 << decision, 1'b0, SHORT_RUN);
+        step(QUICK, 4'b0, 1'b0, SHORT_RUN);
+      end
+
+    // The high and low decisions of one vb in turn, as a clipped tone sets them.
+    for (int pair = 0; pair < 2; pair++) begin
+      for (int run = 0; run < ALTERNATE_RUNS; run++)
+        for (int count = 1; count < persist; count++)
+          step(QUICK, 4'b1 << (2 * pair + run % 2), 1'b0, ALTERNATE);
+      idle(QUICK, 2, ALTERNATE);
+    end
+
+    enter(QUICK, 0, ENTRY);
+    leave(QUICK, EXIT);
+    idle(QUICK, 5, EXIT);
+
+    for (int decision = 0; decision < 4; decision++) begin
+      enter(QUICK, decision, EACH_DECISION);
+      repeat (3)
+        step(QUICK, 4'b1 << decision, 1'b1, EACH_DECISION);
+      leave(QUICK, EXIT);
+      idle(QUICK, 7, EXIT);
+    end
+
+    // A decision back in the middle of the hold, then one back at its last cycle.
+    enter(QUICK, 1, RETURN);
+    repeat (hold / 2)
+      step(QUICK, 4'b0, 1'b1, RETURN);
+    repeat (3)
+      step(QUICK, 4'b0100, 1'b1, RETURN);
+    repeat (hold)
+      step(QUICK, 4'b0, 1'b1, RETURN);
+    step(QUICK, 4'b0001, 1'b1, RETURN);
+    leave(QUICK, RETURN);
+    idle(QUICK, 5, RETURN);
+
+    // Test mode clears recovery and the runs, in recovery and in the hold.
+    enter(QUICK, 0, TEST_OVERRIDE);
+    quick_test_mode = 1'b1;
+    repeat (2 * persist + hold) begin
+      step(QUICK, 4'b0001, 1'b0, TEST_OVERRIDE);
+      if (quick_inject === 1'b1)
+        pass(TEST_OVERRIDE);
+      else
+        fail(TEST_OVERRIDE, $sformatf("inject is %b in test mode at cycle %0d", quick_inject, cycle));
+    end
+    quick_test_mode = 1'b0;
+    enter(QUICK, 0, TEST_OVERRIDE);
+    repeat (hold / 2)
+      step(QUICK, 4'b0, 1'b1, TEST_OVERRIDE);
+    quick_test_mode = 1'b1;
+    step(QUICK, 4'b0, 1'b0, TEST_OVERRIDE);
+    quick_test_mode = 1'b0;
+    idle(QUICK, hold + 2, TEST_OVERRIDE);
+
+    // Reset in recovery: recovering and inject fall at once, and the runs start again.
+    reset_quick();
+    enter(QUICK, 3, RESET_OVERRIDE);
+    quick_rst_n = 1'b0;
+    #1;
+    if (quick_recovering === 1'b0 && quick_inject === 1'b0)
+      pass(RESET_OVERRIDE);
+    else
+      fail(RESET_OVERRIDE, $sformatf("recovering %b and inject %b in reset at cycle %0d",
+                                     quick_recovering, quick_inject, cycle));
+    realign(QUICK);
+    repeat (3) begin
+      step(QUICK, 4'b1000, 1'b0, RESET_OVERRIDE);
+      if (quick_inject === 1'b0)
+        pass(RESET_OVERRIDE);
+      else
+        fail(RESET_OVERRIDE, $sformatf("inject is %b in reset at cycle %0d", quick_inject, cycle));
+    end
+    quick_rst_n = 1'b1;
+    enter(QUICK, 3, RESET_OVERRIDE);
+    leave(QUICK, EXIT);
+
+    idle(QUICK, TAIL_CYCLES, EXIT);
+  endtask
+
+  // PRODUCT RECOVERY
+  // On the product's own PERSIST and HOLD, read from the instance.
+  task automatic run_product_recovery();
+    int persist = controller.PERSIST;
+
+    $display("product recovery: PERSIST %0d, HOLD %0d", controller.PERSIST, controller.HOLD);
+    for (int count = 1; count < persist; count++)
+      step(PRODUCT, 4'b1000, 1'b0, PRODUCT_ENTRY);
+    step(PRODUCT, 4'b0, 1'b0, PRODUCT_ENTRY);
+    enter(PRODUCT, 2, PRODUCT_ENTRY);
+    repeat (PRODUCT_LINGER)
+      step(PRODUCT, 4'b0100, 1'b1, PRODUCT_ENTRY);
+    leave(PRODUCT, PRODUCT_EXIT);
+    $display("product recovery: %0d cycles", recovery_cycles[PRODUCT]);
   endtask
 
   // NORMAL MODE
@@ -230,14 +531,19 @@ module ctl_tb;
 
   initial begin
     #1 rst_n = 1'b0;
+    quick_rst_n = 1'b0;
     @(posedge clk);
     @(negedge clk);
     rst_n = 1'b1;
+    quick_rst_n = 1'b1;
     armed = 1'b1;
 
     run_normal(RESET_INTERVAL, RESET_WIDTH, RESET_MEAN, -1);
     run_test_mode();
     run_normal(RESUMED_INTERVAL, RESUMED_WIDTH, RESUMED_MEAN, cycle);
+    run_product_recovery();
+    run_normal(RECOVERED_INTERVAL, RECOVERED_WIDTH, RECOVERED_MEAN, -1);
+    run_quick();
 
     failures = 0;
     for (int check = 0; check < CHECKS; check++) begin
