@@ -1,4 +1,8 @@
-PYTHON ?= python3
+# Every Python step, signoff's post scripts and command benches included, runs in the
+# project's own virtual environment, because a system Python may refuse pip installs.
+BASE_PYTHON ?= python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
 IVERILOG ?= iverilog
 MAGIC ?= magic
 PDK_ROOT ?= /opt/pdk
@@ -17,16 +21,17 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 all: build
 
 # PYTHON PACKAGES
-# Installed once into the running Python, with the test extra, so that a fresh
-# checkout needs no other set-up step.
+# Installed once into build/venv, with the test extra, so that a fresh checkout needs no
+# other set-up step.
 setup: build/.setup
 
 build/.setup: pyproject.toml
 	@mkdir -p build
+	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check ".[test]"
 	@touch $@
 
-build: build/fbctl.vvp build/model/model_tb build/model/landed_tb build/model/fixed_tb layout
+build: build/fbctl.vvp build/model/model_tb build/model/lanes_tb build/model/landed_tb build/model/fixed_tb layout
 
 build/fbctl.vvp: $(RTL)
 	@mkdir -p build
@@ -43,6 +48,10 @@ endef
 
 build/model/model_tb: $(MODEL)
 	$(call verilate,model_tb,,$(MODEL))
+
+# Eight lanes, for the recovery, tone, step and free runs, which use five.
+build/model/lanes_tb: $(MODEL)
+	$(call verilate,lanes_tb,-GSTATES=1,$(MODEL))
 
 # LAYOUT
 # Each script runs in build/layout, where Magic leaves its generated device cells,
@@ -90,7 +99,7 @@ crossings: setup build
 # Phase offset against tone frequency on the model, outside CI (about 35 minutes on 8
 # cores): the product pacing over two start states, and the landed and fixed-rate
 # pacings over one, with block figures from a model bench run at tt. Writes doc/sweep.csv,
-# its summary doc/sweep.md and doc/plots/phase_offset.png (pip install '.[plot]').
+# its summary doc/sweep.md and doc/plots/phase_offset.png (build/venv/bin/python3 -m pip install '.[plot]').
 SWEEP_BINARIES := build/model/sweep_tb build/model/landed_tb build/model/fixed_tb
 SWEEP_JOBS ?= 7
 

@@ -13,7 +13,7 @@ from .pacing import parse_offsets, phase_spread
 from .waves import MeasurementError, figure, read_table
 
 ROOT = Path(__file__).resolve().parents[1]
-LEAVES = {"ota.spice", "bias.spice", "cmfb.spice", "saf.spice", "clkgen.spice"}
+LEAVES = {"ota.spice", "bias.spice", "cmfb.spice", "saf.spice", "clkgen.spice", "satdet.spice"}
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 TONE_HZ = 32.0
@@ -22,6 +22,10 @@ TONE_HZ = 32.0
 # the two sides 50% apart instead.
 LEAK_MISMATCH = 0.5
 HOT, COLD = 70, -20
+RECOVERY_RUN_S = 40
+STEP_RUN_S = 30
+STEP_S = 0.1
+FREE_RUN_S = 40
 
 
 # DECKS
@@ -109,11 +113,59 @@ def saf_figures(figures):
             "leak_an": an * 1e-15, "leak_ap": ap * 1e-15, "leak_bn": bn * 1e-15, "leak_bp": bp * 1e-15}
 
 
-def model_parameters(saf, capacitors, ac):
+def satdet_figures(figures):
+    """Trip levels of the four decisions, each where it sets on an outward ramp, and the detector's load on vb."""
+    names = ["trip_ah_up_mv", "trip_al_down_mv", "trip_bh_up_mv", "trip_bl_down_mv", "input_ff"]
+    ah, al, bh, bl, input_ff = need(figures, names, "the satdet deck")
+    trips = {"trip_ah": ah, "trip_al": -al, "trip_bh": bh, "trip_bl": -bl}
+    for name, value in trips.items():
+        if value <= 0:
+            raise MeasurementError(f"the satdet deck gives {name} on the wrong side of vcm ({value:g} mV)")
+    parameters = {name: value * 1e-3 for name, value in trips.items()}
+    parameters["satdet_ff"] = input_ff
+    return parameters
+
+
+def cm_table(text):
+    """Rows (shift, cm_n, cm_p) of the common-mode deck's 'cm' lines."""
+    rows = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "cm":
+            try:
+                rows.append(tuple(float(word) for word in words[1:]))
+            except ValueError:
+                raise MeasurementError(f"garbled cm line: {line!r}") from None
+            if len(rows[-1]) != 3 or not all(math.isfinite(value) for value in rows[-1]):
+                raise MeasurementError(f"garbled cm line: {line!r}")
+    if len(rows) < 3:
+        raise MeasurementError("the common-mode deck printed fewer than three cm lines")
+    steps = np.diff([row[0] for row in rows])
+    if steps.min() <= 0 or steps.max() - steps.min() > 1e-6:
+        raise MeasurementError("the common-mode deck's shifts are not a uniform rising grid")
+    return rows
+
+
+def common_mode_range(rows, level=0.05):
+    """Gate shifts at which the output common mode first leaves +-level, NMOS downward and PMOS upward."""
+    shifts = [row[0] for row in rows]
+    centre = min(range(len(rows)), key=lambda index: abs(shifts[index]))
+    low = next((shifts[index] for index in range(centre, -1, -1) if abs(rows[index][1]) > level), None)
+    high = next((shifts[index] for index in range(centre, len(rows)) if abs(rows[index][2]) > level), None)
+    if low is None or high is None:
+        raise MeasurementError("the output common mode never leaves the CMFB's range in the sweep")
+    return low, high
+
+
+def model_parameters(saf, capacitors, ac, satdet):
     cf, cs, cavg = need(capacitors, ["unit_pf", "cs_ff", "cavg_ff"], "the capacitor deck")
     gain_db, window_mv = need(ac, ["gain_db", "swing_min_mv"], "the ac deck")
     parameters = dict(saf)
-    parameters.update(cin=8 * cf * 1e-12, cf=cf * 1e-12, cs=cs * 1e-15, cavg=cavg * 1e-15,
+    detector = dict(satdet)
+    # satdet's input capacitance sits on each averaging node beside Cavg.
+    cavg_total = cavg + detector.pop("satdet_ff")
+    parameters.update(detector)
+    parameters.update(cin=8 * cf * 1e-12, cf=cf * 1e-12, cs=cs * 1e-15, cavg=cavg_total * 1e-15,
                       gain=10 ** (gain_db / 20), window=window_mv * 1e-3, leak_mismatch=LEAK_MISMATCH)
     return parameters
 
@@ -175,6 +227,50 @@ def hp_corner(text, period_s):
     return corners
 
 
+def lane_results(text, mode, lanes):
+    """Per lane of a recovery, step or free run: (settle time in s, entries, recovering cycles, longest trip in s)."""
+    results = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == mode:
+            if len(words) != 6:
+                raise MeasurementError(f"garbled {mode} line: {line!r}")
+            results[int(words[1])] = (float(words[2]), int(words[3]), int(words[4]), float(words[5]))
+    missing = [lane for lane in lanes if lane not in results]
+    if missing:
+        raise MeasurementError(f"the {mode} run printed no lane {missing}")
+    return results
+
+
+def tone_cycles(text):
+    """Recovering cycles of each tone lane, keyed by (frequency, output amplitude in mV)."""
+    tones = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "tone":
+            if len(words) != 6:
+                raise MeasurementError(f"garbled tone line: {line!r}")
+            tones[(float(words[2]), float(words[3]))] = (int(words[4]), int(words[5]))
+    if len(tones) != 4:
+        raise MeasurementError(f"the tone run printed {len(tones)} tones, not 4")
+    return tones
+
+
+def recovering_cycles(text):
+    """Recovering cycles summed over the lanes of a phase run."""
+    counts = [line.split() for line in text.splitlines() if line.startswith("recovering ")]
+    if not counts or any(len(words) != 4 for words in counts):
+        raise MeasurementError("the phase run printed no recovering counts")
+    return sum(int(words[3]) for words in counts)
+
+
+def settled_within(time_s, run_s, name):
+    """A settle time, flagged where the lane never settled before the run ended."""
+    if time_s >= run_s - 2 / 16e3:
+        print(f"{name}: not settled within the {run_s:g} s run, the figure is the run length")
+    return time_s
+
+
 def modulation_period(binary):
     """Seconds in one modulation period, as the testbench reports it."""
     result = subprocess.run([str(binary), "+mode=none", "+run_s=0"], capture_output=True, text=True, timeout=60)
@@ -194,17 +290,19 @@ def main():
         print(f"model bench: {missing} is not set", file=sys.stderr)
         sys.exit(1)
     binary = ROOT / "build/model/model_tb"
-    if not binary.is_file():
-        print(f"model bench: {binary} is not built (make build)", file=sys.stderr)
-        sys.exit(1)
+    lanes = ROOT / "build/model/lanes_tb"
+    for path in (binary, lanes):
+        if not path.is_file():
+            print(f"model bench: {path} is not built (make build)", file=sys.stderr)
+            sys.exit(1)
     try:
-        measure(folder, header, netlist, corner_temp, binary)
+        measure(folder, header, netlist, corner_temp, binary, lanes)
     except (MeasurementError, OSError, subprocess.TimeoutExpired) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)
 
 
-def measure(folder, header, netlist, corner_temp, binary):
+def measure(folder, header, netlist, corner_temp, binary, lanes):
     blocks = {
         "testmode": (ROOT / "bench/testmode.sp", None),
         "leakage": (ROOT / "bench/leakage.sp", None),
@@ -214,15 +312,28 @@ def measure(folder, header, netlist, corner_temp, binary):
         "capacitors_hot": (ROOT / "bench/model/capacitors.sp", HOT),
         "capacitors_cold": (ROOT / "bench/model/capacitors.sp", COLD),
         "ac": (ROOT / "bench/ac.sp", None),
+        "satdet": (ROOT / "bench/satdet.sp", None),
+        "cmrange": (ROOT / "bench/model/cmrange.sp", None),
     }
     with ThreadPoolExecutor(max_workers=len(blocks)) as pool:
         runs = {name: pool.submit(run_deck, folder / name, compose(deck, header, netlist, temp))
                 for name, (deck, temp) in blocks.items()}
 
-        figures = {name: runs[name].result() for name in blocks if name != "testmode"}
-        parameters = model_parameters(saf_figures(figures["leakage"]), figures["capacitors"], figures["ac"])
-        hot = model_parameters(saf_figures(figures["leakage_hot"]), figures["capacitors_hot"], figures["ac"])
-        cold = model_parameters(saf_figures(figures["leakage_cold"]), figures["capacitors_cold"], figures["ac"])
+        figures = {name: runs[name].result() for name in blocks if name not in ("testmode", "cmrange")}
+        detector = satdet_figures(figures["satdet"])
+        parameters = model_parameters(saf_figures(figures["leakage"]), figures["capacitors"], figures["ac"], detector)
+        hot = model_parameters(saf_figures(figures["leakage_hot"]), figures["capacitors_hot"], figures["ac"], detector)
+        cold = model_parameters(saf_figures(figures["leakage_cold"]), figures["capacitors_cold"], figures["ac"],
+                                detector)
+
+        # The common-mode table is taken at the corner and serves the hot and cold runs too.
+        runs["cmrange"].result()
+        rows = cm_table((folder / "cmrange/run.log").read_text())
+        table = folder / "cm_table.txt"
+        table.write_text("".join(f"{shift:.9g} {n:.9g} {p:.9g}\n" for shift, n, p in rows))
+        for values in (parameters, hot, cold):
+            values["cm_table"] = str(table)
+        cm_low, cm_high = common_mode_range(rows)
 
         period_s = modulation_period(binary)
         model_runs = {
@@ -234,8 +345,16 @@ def measure(folder, header, netlist, corner_temp, binary):
             "powerup": (parameters, {"mode": "powerup", "start_gate": -0.5, "hold_s": 10, "run_s": 40,
                                   "trace": "powerup.txt"}),
         }
+        lane_runs = {
+            "recovery": (parameters, {"mode": "recovery", "run_s": RECOVERY_RUN_S, "trace": "recovery.txt"}),
+            "tones": (parameters, {"mode": "tones", "run_s": 2}),
+            "step": (parameters, {"mode": "step", "run_s": STEP_RUN_S}),
+            "free": (parameters, {"mode": "free", "start_gate": -0.5, "run_s": FREE_RUN_S}),
+        }
         outputs = {name: pool.submit(run_model, folder / f"model_{name}", values, settings, binary)
                    for name, (values, settings) in model_runs.items()}
+        outputs.update({name: pool.submit(run_model, folder / f"model_{name}", values, settings, lanes)
+                        for name, (values, settings) in lane_runs.items()})
         outputs = {name: future.result() for name, future in outputs.items()}
         runs["testmode"].result()
 
@@ -262,6 +381,39 @@ def measure(folder, header, netlist, corner_temp, binary):
     figure("phase_offset_best_state_mvpp", min(spread.values()) * 1e3)
     figure("leakage_offset_abs_mv", abs(float(np.mean(list(offsets.values())))) * 1e3)
 
+    # SATURATION RECOVERY
+    # Lane 1 carries a differential charge error and lanes 3 and 5 a common-mode one of
+    # either sign, each recovering; the even lane after each has satdet cut off.
+    recovery = lane_results(outputs["recovery"], "recovery", range(7))
+    figure("recovery_diff_ms", settled_within(recovery[1][0], RECOVERY_RUN_S, "recovery_diff_ms") * 1e3)
+    figure("recovery_diff_off_s", settled_within(recovery[2][0], RECOVERY_RUN_S, "recovery_diff_off_s"))
+    figure("recovery_cm_ms", max(settled_within(recovery[lane][0], RECOVERY_RUN_S, "recovery_cm_ms")
+                                 for lane in (3, 5)) * 1e3)
+    figure("recovery_cm_off_s", max(settled_within(recovery[lane][0], RECOVERY_RUN_S, "recovery_cm_off_s")
+                                    for lane in (4, 6)))
+    figure("recovery_entries", max(recovery[lane][1] for lane in (1, 3, 5)))
+
+    tones = tone_cycles(outputs["tones"])
+    for (hertz, millivolts), (entries, cycles) in sorted(tones.items()):
+        print(f"tone {hertz:g} Hz, {millivolts:g} mV at the outputs: {entries} entries, {cycles} recovering cycles")
+    figure("tone_recovery_cycles", sum(cycles for _, cycles in tones.values()))
+    figure("phase_recovery_cycles", recovering_cycles(outputs["phase"]))
+
+    # Lanes 1 and 2 take a 100 mV step of the MEMS sources and lanes 3 and 4 a 500 mV
+    # step, which clips the outputs.
+    step = lane_results(outputs["step"], "step", range(5))
+    for lane, (size, state) in {1: (100, "on"), 2: (100, "off"), 3: (500, "on"), 4: (500, "off")}.items():
+        seconds, entries, _, longest = step[lane]
+        settled = settled_within(seconds, STEP_RUN_S, f"step_{size}mv_{state}")
+        figure(f"step_{size}mv_{state}_settle_s", max(settled - STEP_S, 0.0))
+        figure(f"step_{size}mv_{state}_entries", entries)
+        figure(f"step_{size}mv_{state}_trip_ms", longest * 1e3)
+
+    free = lane_results(outputs["free"], "free", range(3))
+    figure("free_start_ms", settled_within(free[1][0], FREE_RUN_S, "free_start_ms") * 1e3)
+    figure("free_start_off_s", settled_within(free[2][0], FREE_RUN_S, "free_start_off_s"))
+    figure("free_start_entries", free[1][1])
+
     # POWER-UP
     peaks = [line.split() for line in outputs["powerup"].splitlines() if line.startswith("powerup ")]
     if not peaks:
@@ -278,6 +430,12 @@ def measure(folder, header, netlist, corner_temp, binary):
     for name in ("leak_an", "leak_ap", "leak_bn", "leak_bp"):
         figure(f"{name}_fa", parameters[name] * 1e15)
     figure("window_mv", parameters["window"] * 1e3)
+    for name in ("trip_ah", "trip_al", "trip_bh", "trip_bl"):
+        figure(f"{name}_mv", parameters[name] * 1e3)
+    # Common gate shifts from the settled levels at which the output common mode leaves
+    # +-50 mV: the NMOS gates downward and the PMOS gates upward.
+    figure("cm_range_n_mv", cm_low * 1e3)
+    figure("cm_range_p_mv", cm_high * 1e3)
 
 
 if __name__ == "__main__":

@@ -169,3 +169,75 @@ def test_parameter_defaults_need_every_name(tmp_path):
     assert parameter_defaults(source, ["X1", "X2"]) == {"X1": 761, "X2": 1279}
     with pytest.raises(MeasurementError):
         parameter_defaults(source, ["X1", "SWING"])
+
+
+# SATURATION FIGURES
+from denmur.model import (common_mode_range, cm_table, lane_results, recovering_cycles, satdet_figures,  # noqa: E402
+                          tone_cycles)
+
+
+def cm_text(shifts, n, p):
+    return "".join(f"cm {shift:g} {a:g} {b:g}\n" for shift, a, b in zip(shifts, n, p))
+
+
+def test_cm_table_and_range():
+    shifts = np.linspace(-0.5, 0.5, 41)
+    n = np.where(shifts < -0.3, 0.9, -0.005)
+    p = np.where(shifts > 0.25, -0.9, -0.005)
+    rows = cm_table("noise line\n" + cm_text(shifts, n, p))
+    assert len(rows) == 41
+    low, high = common_mode_range(rows)
+    assert low == pytest.approx(-0.325)
+    assert high == pytest.approx(0.275)
+
+
+def test_cm_table_refuses_an_uneven_grid():
+    with pytest.raises(MeasurementError, match="uniform"):
+        cm_table(cm_text([-0.1, 0.0, 0.2], [0, 0, 0], [0, 0, 0]))
+
+
+def test_cm_table_refuses_garbled_lines():
+    with pytest.raises(MeasurementError, match="garbled"):
+        cm_table(cm_text([-0.1, 0.0], [0, 0], [0, 0]) + "cm 0.1 x 0\n")
+    with pytest.raises(MeasurementError, match="fewer than three"):
+        cm_table(cm_text([-0.1, 0.0], [0, 0], [0, 0]))
+
+
+def test_cm_range_needs_an_edge():
+    shifts = np.linspace(-0.5, 0.5, 41)
+    with pytest.raises(MeasurementError, match="never leaves"):
+        common_mode_range(cm_table(cm_text(shifts, np.zeros(41), np.zeros(41))))
+
+
+def test_satdet_trip_signs():
+    figures = {"trip_ah_up_mv": 170, "trip_al_down_mv": -160, "trip_bh_up_mv": 168, "trip_bl_down_mv": -162,
+               "input_ff": 3.0}
+    parameters = satdet_figures(figures)
+    assert parameters["trip_al"] == pytest.approx(0.160)
+    assert parameters["trip_ah"] == pytest.approx(0.170)
+    assert parameters["satdet_ff"] == 3.0
+    with pytest.raises(MeasurementError, match="wrong side"):
+        satdet_figures({**figures, "trip_al_down_mv": 160})
+    with pytest.raises(MeasurementError, match="input_ff"):
+        satdet_figures({name: value for name, value in figures.items() if name != "input_ff"})
+
+
+def test_lane_results():
+    text = "period 128000\nrecovery 0 0 0 0 0\nrecovery 1 5.3e-02 1 2204 0\nrecovery 2 2.0e+01 0 0 0\n"
+    results = lane_results(text, "recovery", range(3))
+    assert results[1] == (0.053, 1, 2204, 0.0)
+    with pytest.raises(MeasurementError, match="no lane"):
+        lane_results(text, "recovery", range(4))
+    with pytest.raises(MeasurementError, match="garbled"):
+        lane_results(text + "recovery 3 1.0\n", "recovery", range(3))
+
+
+def test_tones_and_phase_counts():
+    text = "tone 0 20.000 500.0 0 0\ntone 1 50.000 500.0 1 12\ntone 2 1000.000 500.0 0 0\ntone 3 200.000 250.0 0 0\n"
+    tones = tone_cycles(text)
+    assert tones[(50.0, 500.0)] == (1, 12)
+    with pytest.raises(MeasurementError, match="3 tones"):
+        tone_cycles("\n".join(text.splitlines()[:3]))
+    assert recovering_cycles("recovering 0 0 0\nrecovering 0 1 7\nrecovering 1 0 2\n") == 9
+    with pytest.raises(MeasurementError, match="no recovering"):
+        recovering_cycles("offset 0 0 1e-3\n")

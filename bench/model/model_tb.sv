@@ -21,7 +21,9 @@ module model_tb #(
   // mode: phase (mean output after settle_s, over average_s), decay (test mode,
   // instance 0 traced each cycle), hp (normal mode from +-start_mv, printed at each
   // whole modulation period), powerup (test mode for hold_s, then normal mode, instance
-  // 0 traced every 10 ms).
+  // 0 traced every 10 ms), recovery (charge errors against an instance without one),
+  // tones (loud tones at the outputs), step (MEMS source steps), free (power-up with
+  // no test-mode hold). The lanes of the last four are listed under LANES.
   string mode = "phase";
   string trace_file = "trace.txt";
   real tone_hz = 32.0;
@@ -32,7 +34,24 @@ module model_tb #(
   real hold_s = 10.0;
   real start_mv = 100.0;
   real start_gate = 0.0;
+  real gain = 7.98;                             // the model's own plusarg, for tone levels
+  real diff_error = 1.2;                        // recovery: differential output charge error
+  real cm_error = -0.4;                         // recovery: charge error on every gate node, V
+  real step_s = 0.1;                            // step: time of the source steps
+  real near_mv = 20.0;                          // recovery, step: settled when within this
+  real window_mv = 150.0;                       // free: outputs within this of vcm
 
+  // LANES
+  // recovery: 0 reference, 1 and 2 differential error, 3 and 4 common-mode error with
+  // the outputs high, 5 and 6 with the outputs low.
+  // step: 0 reference, 1 and 2 a 100 mV source step, 3 and 4 a 500 mV step. free: 1
+  // and 2. Odd lanes detect and recover, and the even lane of each pair has satdet cut off.
+  localparam int TONES = 4;
+  real tone_hz_list [TONES] = '{20.0, 50.0, 1000.0, 200.0};
+  real tone_out_mv [TONES] = '{500.0, 500.0, 500.0, 250.0};   // differential amplitude at the outputs
+  real step_mv [5] = '{0.0, 100.0, 100.0, 500.0, 500.0};      // differential, at the MEMS sources
+
+  real vcm_level = 0.9;                         // the model's own plusarg
   logic clk = 1'b0;
   logic rst_n = 1'b1;
   logic load = 1'b1;
@@ -41,6 +60,10 @@ module model_tb #(
   real source_p [INSTANCES];
   real source_n [INSTANCES];
   real start_offset [INSTANCES];
+  real start_cm [INSTANCES];
+  logic [3:0] sat [INSTANCES];
+  logic [INSTANCES-1:0] detector_on;
+  logic [INSTANCES-1:0] recovering;
   real vod [INSTANCES];
   real outp [INSTANCES];
   real outn [INSTANCES];
@@ -53,18 +76,20 @@ module model_tb #(
     fbctl_landed controller (
       .clk(clk), .rst_n(rst_n), .test_mode(test_mode), .inject(inject[index])
     );
+    assign recovering[index] = 1'b0;
 `else
     fbctl #(.X1(X1), .X2(X2), .MEAN_COUNT(MEAN_COUNT), .SWING(SWING), .STEP(STEP),
             .START(index / PHASES * STATE_STRIDE)) controller (
-      .clk(clk), .rst_n(rst_n), .test_mode(test_mode), .inject(inject[index])
+      .clk(clk), .rst_n(rst_n), .test_mode(test_mode), .sat(detector_on[index] ? sat[index] : 4'b0000),
+      .inject(inject[index]), .recovering(recovering[index])
     );
 `endif
 
     afe_model front_end (
       .clk(clk), .load(load), .inject(inject[index]),
       .source_p(source_p[index]), .source_n(source_n[index]),
-      .start_offset(start_offset[index]), .start_gate(start_gate),
-      .outp(outp[index]), .outn(outn[index]), .vod(vod[index]),
+      .start_offset(start_offset[index]), .start_gate(start_gate), .start_cm(start_cm[index]),
+      .sat(sat[index]), .outp(outp[index]), .outn(outn[index]), .vod(vod[index]),
       .gate_shift(gate_shift[index]), .pin_scale(pin_scale[index])
     );
   end
@@ -77,7 +102,27 @@ module model_tb #(
   real sum [INSTANCES];
   real peak_gate [INSTANCES];
   real peak_swing [INSTANCES];
+  longint last_away [INSTANCES];                // last cycle away from the reference or window
+  longint recovering_cycles [INSTANCES];
+  longint entries [INSTANCES];
+  longint tripped_run [INSTANCES];              // cycles in a row with a decision set
+  longint longest_trip [INSTANCES];
+  logic [INSTANCES-1:0] was_recovering;
   int trace;
+
+  function automatic real distance(real first, real second);
+    return first > second ? first - second : second - first;
+  endfunction
+
+  // RECOVERY COUNTS
+  // Taken at every cycle of every mode, clear of the model's rising edge.
+  always @(negedge clk)
+    if (!load)
+      for (int index = 0; index < INSTANCES; index++) begin
+        if (recovering[index]) recovering_cycles[index]++;
+        if (recovering[index] && !was_recovering[index]) entries[index]++;
+        was_recovering[index] = recovering[index];
+      end
 
   // Sources and sums move on the falling edge, half a cycle clear of the model.
   always @(negedge clk) begin
@@ -119,6 +164,41 @@ module model_tb #(
               if (swing > peak_swing[index]) peak_swing[index] = swing;
             end
         end
+        "recovery": begin
+          if (cycle % 16 == 1)
+            $fdisplay(trace, "%.9e %.9e %.9e %.9e %.9e %.9e", real'(cycle - 1) / FS, vod[1], vod[2],
+                      (outp[3] + outn[3]) / 2.0 - vcm_level, (outp[4] + outn[4]) / 2.0 - vcm_level, vod[0]);
+          for (int index = 1; index < INSTANCES; index++)
+            if (distance(outp[index], outp[0]) >= 1e-3 * near_mv || distance(outn[index], outn[0]) >= 1e-3 * near_mv)
+              last_away[index] = cycle;
+        end
+        "tones":
+          for (int index = 0; index < INSTANCES; index++) begin
+            real level;
+            level = index < TONES
+                    ? 0.5e-3 * tone_out_mv[index] / gain * pin_scale[index]
+                      * $sin(2.0 * PI * tone_hz_list[index] * time_s)
+                    : 0.0;
+            source_p[index] = level;
+            source_n[index] = -level;
+          end
+        "step":
+          for (int index = 0; index < INSTANCES; index++) begin
+            real level;
+            level = index < 5 && time_s >= step_s ? 0.5e-3 * step_mv[index] : 0.0;
+            source_p[index] = level;
+            source_n[index] = -level;
+            if (index > 0 && index < 5 && time_s >= step_s) begin
+              if (distance(outp[index], outp[0]) >= 1e-3 * near_mv || distance(outn[index], outn[0]) >= 1e-3 * near_mv)
+                last_away[index] = cycle;
+              tripped_run[index] = sat[index] != 4'b0000 ? tripped_run[index] + 1 : 0;
+              if (tripped_run[index] > longest_trip[index]) longest_trip[index] = tripped_run[index];
+            end
+          end
+        "free":
+          for (int index = 0; index < INSTANCES; index++)
+            if (distance(outp[index], vcm_level) >= 1e-3 * window_mv || distance(outn[index], vcm_level) >= 1e-3 * window_mv)
+              last_away[index] = cycle;
         default: ;
       endcase
 
@@ -136,9 +216,20 @@ module model_tb #(
           $display("offset %0d %0d %.9e", index / PHASES, index % PHASES, sum[index] / real'(average_cycles));
         "powerup":
           $display("powerup %0d %0d %.9e %.9e", index / PHASES, index % PHASES, peak_gate[index], peak_swing[index]);
+        "recovery", "step", "free":
+          if (index < 7)
+            $display("%s %0d %.9e %0d %0d %.9e", mode, index, real'(last_away[index]) / FS, entries[index],
+                     recovering_cycles[index], real'(longest_trip[index]) / FS);
+        "tones":
+          if (index < TONES)
+            $display("tone %0d %.3f %.1f %0d %0d", index, tone_hz_list[index], tone_out_mv[index],
+                     entries[index], recovering_cycles[index]);
         default: ;
       endcase
-    if (mode == "decay" || mode == "powerup")
+    for (int index = 0; index < INSTANCES; index++)
+      if (mode == "phase")
+        $display("recovering %0d %0d %0d", index / PHASES, index % PHASES, recovering_cycles[index]);
+    if (mode == "decay" || mode == "powerup" || mode == "recovery")
       $fclose(trace);
     $display("cycles %0d", cycle);
   endtask
@@ -155,6 +246,13 @@ module model_tb #(
     void'($value$plusargs("hold_s=%f", hold_s));
     void'($value$plusargs("start_mv=%f", start_mv));
     void'($value$plusargs("start_gate=%f", start_gate));
+    void'($value$plusargs("gain=%f", gain));
+    void'($value$plusargs("diff_error=%f", diff_error));
+    void'($value$plusargs("cm_error=%f", cm_error));
+    void'($value$plusargs("step_s=%f", step_s));
+    void'($value$plusargs("near_mv=%f", near_mv));
+    void'($value$plusargs("window_mv=%f", window_mv));
+    void'($value$plusargs("vcm=%f", vcm_level));
 
     settle_cycles = longint'(settle_s * FS);
     average_cycles = longint'(average_s * FS);
@@ -170,12 +268,31 @@ module model_tb #(
       peak_swing[index] = 0.0;
       source_p[index] = 0.0;
       source_n[index] = 0.0;
+      last_away[index] = 0;
+      recovering_cycles[index] = 0;
+      entries[index] = 0;
+      tripped_run[index] = 0;
+      longest_trip[index] = 0;
       // hp: even phases start high and odd ones low, so that their difference
       // carries no leakage offset
-      start_offset[index] = mode == "phase" || mode == "powerup" ? 0.0
-                            : ((mode == "hp" && index % 2 == 1) ? -1e-3 : 1e-3) * start_mv;
+      start_offset[index] = mode == "hp" || mode == "decay" ? ((mode == "hp" && index % 2 == 1) ? -1e-3 : 1e-3) * start_mv
+                            : 0.0;
+      start_cm[index] = 0.0;
+      detector_on[index] = 1'b1;
     end
-    if (mode == "decay" || mode == "powerup")
+    was_recovering = '0;
+    if (mode == "recovery" || mode == "step" || mode == "free")
+      for (int index = 1; index < 7; index++)
+        detector_on[index] = index % 2 == 1;
+    if (mode == "recovery") begin
+      start_offset[1] = diff_error;
+      start_offset[2] = diff_error;
+      start_cm[3] = cm_error;
+      start_cm[4] = cm_error;
+      start_cm[5] = -cm_error;
+      start_cm[6] = -cm_error;
+    end
+    if (mode == "decay" || mode == "powerup" || mode == "recovery")
       trace = $fopen(trace_file, "w");
 
     #1 rst_n = 1'b0;

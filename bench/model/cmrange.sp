@@ -1,0 +1,77 @@
+Denmur model: output common mode against a common shift of the NMOS or PMOS gate nodes
+.include ../../spice/afe.spice
+.include ../hold.inc
+.include ../mems.inc
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vcmsrc vcmsrc 0 {vdd/2}
+rcm vcmsrc vcm 10k
+
+* HOLD STATE
+vclk clksrc 0 {vdd}
+rclk clksrc clk 1k
+vinject injectsrc 0 0
+rinject injectsrc inject 1k
+
+* MEMS SOURCES
+vsrcp srcp 0 0
+vsrcn srcn 0 0
+xmemsp inp srcp vcm mems
+xmemsn inn srcn vcm mems
+
+* FRONT END AND LOADS
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda 0 afe_core
+cloadp outp 0 1p
+cloadn outn 0 1p
+
+* DIFFERENTIAL CLOSURE
+* Each gate follows half the output difference about its settled level, so the
+* differential loop is closed as in hold.inc, but the gates take no part in the
+* common mode: only the CMFB (ncmfb closed at its switched-capacitor equilibrium)
+* holds it, and nshift and pshift move the NMOS and PMOS gates together.
+.param nshift=0 pshift=0
+ean an_eq 0 vol='0.5*(v(outn) - v(outp)) + settled(v(vrefn), v(vcm)) + nshift'
+eap ap_eq 0 vol='0.5*(v(outn) - v(outp)) + settled(v(vrefp), v(vcm)) + pshift'
+ebn bn_eq 0 vol='0.5*(v(outp) - v(outn)) + settled(v(vrefn), v(vcm)) + nshift'
+ebp bp_eq 0 vol='0.5*(v(outp) - v(outn)) + settled(v(vrefp), v(vcm)) + pshift'
+eba vba_eq 0 vol='v(outn)'
+ebb vbb_eq 0 vol='v(outp)'
+ecm ncmfb_eq 0 vol='v(nbias) + 0.5*(v(outp) + v(outn)) - v(vcm)'
+lan an an_eq 1T
+lap ap ap_eq 1T
+lbn bn bn_eq 1T
+lbp bp bp_eq 1T
+lba vba vba_eq 1T
+lbb vbb vbb_eq 1T
+lcm ncmfb ncmfb_eq 1T
+
+.control
+let shifts = vector(41)*0.025 - 0.5
+let ncm = vector(41)
+let pcm = vector(41)
+let index = 0
+while index lt 41
+  let shift = shifts[index]
+  alterparam nshift = $&shift
+  alterparam pshift = 0
+  reset
+  op
+  let ncm[index] = 0.5*(v(outp) + v(outn)) - v(vcm)
+  alterparam nshift = 0
+  alterparam pshift = $&shift
+  reset
+  op
+  let pcm[index] = 0.5*(v(outp) + v(outn)) - v(vcm)
+  let index = index + 1
+end
+let index = 0
+while index lt 41
+  let shift = shifts[index]
+  let n = ncm[index]
+  let p = pcm[index]
+  echo "cm $&shift $&n $&p"
+  let index = index + 1
+end
+.endc
+.end
