@@ -56,7 +56,7 @@ xmpfa2 nfeed pbias fa1 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 
 xmpfb1 fb1 pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpfb2 nfeed pbias fb1 vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmpt nfeed pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=0.7 l=20 ad=0.203 as=0.203 pd=1.98 ps=1.98 $ adds the 7% that a stack loses to a lone unit
-xmpg nbias pcas nfeed vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a small drop, off until the PMOS ladder draws current
+xmpg nbias pcas nfeed vdda sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ wide for a small drop, holds the feed drains near the pbias level
 
 * NMOS REFERENCES
 * A settled gate sits k(vcm - vref) from its reference (k near 0.15). That shift is left
@@ -122,14 +122,16 @@ xcrefn vrefn vssa sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 xcrefp vrefp vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22 $ about 1 pF
 
 * START-UP
-* While kick holds pbias down, xmsi copies the pull-down current into the core. xmpg holds
-* nbias, and so the release of kick, until the core runs.
-xmsi assist pbias vdda vdda sky130_fd_pr__pfet_01v8_lvt w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit mirror
-xmss assist kick nref vssa sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ small switch, open once kick is released
-* kick follows vdda through its MIM at power-up and pulls pbias down until Iref flows.
-xcst kick vdda sky130_fd_pr__cap_mim_m3_1 w=7 l=7 $ about 100 fF
-xmpd kick nbias vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ unit mirror releases kick
-xms pbias kick vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit the kick current
+* xmsu pulls pref down while the core is dead. Its gate wake is pulled up by a weak stack with
+* its gates on ncas and pulled down by a copy of Iref. With the core dead ncas is at vssa and
+* the stack wins. Once the core runs ncas is near 1.1 V, the regular-threshold stack is in
+* weak inversion at 2 nA or less, and the copy holds wake within a millivolt of vssa.
+xmsu pref wake vssa vssa sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ long to limit the start-up current
+xmsp1 wake1 ncas vdda vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ 3 in series, weak once the core runs
+xmsp2 wake2 ncas wake1 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsp3 wake ncas wake2 vdda sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmsm1 wake nref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches xmnr, sinks Iref
+xmsm2 wake nref vssa vssa sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * WIRING
 * Estimated wire loads and MIM bottom-plate parasitics; the layout extraction will replace them.
@@ -140,14 +142,12 @@ cwncas ncas vssa 10f
 cwpcas pcas vssa 10f
 cwvrefn vrefn vssa 10f
 cwvrefp vrefp vssa 10f
-cwkick kick vssa 5f
 cwsn sn vssa 10f
 cwsp sp vssa 10f
 cwpref pref vssa 20f
 cwnref nref vssa 20f
 cwnfeed nfeed vssa 5f
-cwassist assist vssa 5f
+cwwake wake vssa 5f
 cwsnp snp vssa 10f
 cbrefp vdda vssa 50f $ crefp bottom plate
-cbst vdda vssa 5f $ cst bottom plate
 .ends bias

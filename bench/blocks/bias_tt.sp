@@ -23,7 +23,7 @@ save all @m.xbias.xmpm1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmpr1.msky130_
 + @m.xbias.xmpn1.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbias.xmnp1.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp2.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp3.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp4.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xmnp5.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp6.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp7.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp8.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp9.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp10.msky130_fd_pr__nfet_01v8[id]
 + @m.xbias.xmnp11.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp12.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp13.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp14.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp15.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmnp16.msky130_fd_pr__nfet_01v8[id]
-+ @m.xbias.xms.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmpd.msky130_fd_pr__nfet_01v8[id]
++ @m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xbias.xmsp3.msky130_fd_pr__pfet_01v8[id]
 + @m.xota.xmtn.msky130_fd_pr__nfet_01v8[id] @m.xota.xmtc.msky130_fd_pr__nfet_01v8[id]
 tran 0.1u 300u 0 1u
 
@@ -50,8 +50,9 @@ let pref_na = pref_na + 1e9*@m.xbias.xmnp13.msky130_fd_pr__nfet_01v8[id][n]
 let pref_na = pref_na + 1e9*@m.xbias.xmnp14.msky130_fd_pr__nfet_01v8[id][n]
 let pref_na = pref_na + 1e9*@m.xbias.xmnp15.msky130_fd_pr__nfet_01v8[id][n]
 let pref_na = pref_na + 1e9*@m.xbias.xmnp16.msky130_fd_pr__nfet_01v8[id][n]
-let startup_pa = 1e12*@m.xbias.xms.msky130_fd_pr__nfet_01v8[id][n]
-let kick_v = v(xbias.kick)[n]
+let startup_pa = 1e12*@m.xbias.xmsu.msky130_fd_pr__nfet_01v8[id][n]
+let pullup_pa = 1e12*@m.xbias.xmsp3.msky130_fd_pr__pfet_01v8[id][n]
+let wake_v = v(xbias.wake)[n]
 let bias_total_na = 1e9*i(vbias_sense)[n]
 let ota_ptail_ua = 1e6*i(vota_sense)[n]
 let ota_ntail_fixed_ua = 1e6*@m.xota.xmtn.msky130_fd_pr__nfet_01v8[id][n]
@@ -70,7 +71,8 @@ echo "nref_na = $&nref_na"
 echo "pref_na = $&pref_na"
 echo "bias_total_na = $&bias_total_na"
 echo "startup_pa = $&startup_pa"
-echo "kick_v = $&kick_v"
+echo "pullup_pa = $&pullup_pa"
+echo "wake_v = $&wake_v"
 echo "ota_ptail_ua = $&ota_ptail_ua"
 echo "ota_ntail_fixed_ua = $&ota_ntail_fixed_ua"
 echo "ota_ntail_cmfb_ua = $&ota_ntail_cmfb_ua"

@@ -33,7 +33,7 @@ The pbias unit diode is fed from the core, and the nbias unit diode copies pbias
 A w = 0.7, l = 20 device beside those units gives back the 7% that the stacks lose to a lone unit, which keeps the output common mode where it was.
 The ladder currents are now Iref itself, about 12% below what the old unit copies carried, so the ladders grew to 3.0 and 2.95 Mohm for the tail Vds and 2.95 and 3.05 Mohm for the input Vds.
 
-Start-up still pulls pbias down from kick. While kick is high, xmsi copies that pull-down current into the core, and xmpg keeps nbias, and with it the release of kick, off until the PMOS ladder draws current.
+At the time of this change the start-up still pulled pbias down from a capacitive kick. It has since been replaced by the static start-up of the design note on the bias start-up.
 
 With mismatch in every device the remaining spread is 6 mV, led by xmn1, the unit diode that the NMOS tails mirror, and by the 2 by 2 copy that feeds it.
 
