@@ -82,7 +82,7 @@ signoff: build
 # side by side and corners one after another, because a bench's runs share one folder.
 # The sign-off corners come first in the table, for comparison.
 CROSSINGS := tt ss_cold ff_hot ss_1v62_m20 ff_1v62_70 sf_1v62_m20 sf_1v98_70 fs_1v62_m20 fs_1v98_70 ss_rc_low ff_rc_high
-CROSSING_BENCHES := ac noise stab startup inject leakage power capture testmode
+CROSSING_BENCHES := ac noise stab startup inject leakage power capture testmode satdet
 
 crossings: setup build
 	@rm -rf build/crossings && mkdir -p build/crossings
@@ -118,11 +118,14 @@ sweep: setup build $(SWEEP_BINARIES)
 	$(PYTHON) -m denmur.plots phase_offset
 
 # TRANSISTOR POWER-UP
-# Whole circuit from supplies at 0 with test_mode held and no settled start, outside CI
-# (about 40 minutes at one corner). doc/powerup.md gives its result.
+# Whole circuit from supplies at 0 with no settled start, outside CI: 150 ms with test_mode
+# held (about 40 minutes at one corner), and 250 ms in normal mode with saturation recovery
+# and no hold (about 80 minutes), each at tt and ss_cold, all four side by side.
+# doc/powerup.md gives the results.
 powerup: setup build
-	signoff sim bench/powerup.toml powerup --corner tt
-	$(PYTHON) -m denmur.powerup plot build/signoff/powerup.sim.powerup/spec/powerup/tt doc/plots/powerup_transistor.png tt
+	signoff sim bench/powerup.toml powerup powerup_free --corner tt,ss_cold -j 4 --out build/powerup
+	$(PYTHON) -m denmur.powerup plot build/powerup/spec/powerup/tt doc/plots/powerup_transistor.png tt
+	$(PYTHON) -m denmur.powerup plot build/powerup/spec/powerup_free/tt doc/plots/powerup_free_transistor.png tt
 
 # Datasheet plots, from typical-corner runs of the benches they show and the sweep's
 # table (make sweep).

@@ -22,7 +22,7 @@ xmemsp inp srcp vcm mems
 xmemsn inn srcn vcm mems
 
 * FRONT END AND LOADS
-xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda 0 afe_core
 * nshift and pshift move the gates for junction leakage (rows tail_headroom, output_window).
 .param nshift=0 pshift=0
 * DC closure of the hold state through 1 TH inductors (bench artifice, open at audio)

@@ -3,6 +3,10 @@ Denmur capture: 1 kHz tone through the whole circuit, feedback clocked, normal m
 .include hold.inc
 .include mems.inc
 
+* satdet's decisions are read right only with Gear integration (design note on the
+* saturation detector).
+.option method=gear
+
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vdig vdig 0 {vdig}
@@ -10,7 +14,10 @@ vcmsrc vcmsrc 0 {vdd/2}
 rcm vcmsrc vcm 10k
 
 * CLOCK
-vclk clksrc 0 pulse(0 {vdd} 20u 5n 5n 31.245u 62.5u)
+* clk starts high, so the operating point is taken in ph1 with satdet's comparators
+* reset. Taken in ph2 they would sit in a half-regenerated state, and the first edge
+* would sample a decision that no comparison made. The first rising edge is at 41.25 us.
+vclk clksrc 0 pulse({vdd} 0 10u 5n 5n 31.245u 62.5u)
 rclk clksrc clk 1k
 
 * CONTROLLER
@@ -23,9 +30,10 @@ rclk clksrc clk 1k
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
 vrst rstsrc 0 pwl(0 0 10u 0 10.005u {vdig})
 vtest testsrc 0 0
-atologic [testsrc rstsrc clk] [test_d rst_d clk_d] to_logic
-actl [test_d rst_d clk_d] [inject_d] fbctl_model
-atoanalog [inject_d] [injectsrc] to_analog
+* satdet's decisions reach fbctl as sat[3:0], the high bits of its input vector.
+atologic [sat_bl sat_bh sat_al sat_ah testsrc rstsrc clk] [sbl_d sbh_d sal_d sah_d test_d rst_d clk_d] to_logic
+actl [sbl_d sbh_d sal_d sah_d test_d rst_d clk_d] [recovering_d inject_d] fbctl_model
+atoanalog [recovering_d inject_d] [recovering injectsrc] to_analog
 rinject injectsrc inject 1k
 
 * MEMS SOURCES
@@ -37,22 +45,36 @@ xmemsp inp srcp vcm mems
 xmemsn inn srcn vcm mems
 
 * FRONT END AND LOADS
-xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda 0 afe_core
 * Settled start: holds the gate, averaged and ncmfb nodes in the operating point only
 xsettle an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias settled_state
 cloadp outp 0 1p
 cloadn outn 0 1p
+* fbctl's sat inputs, about one gate each
+csat_ah sat_ah 0 2f
+csat_al sat_al 0 2f
+csat_bh sat_bh 0 2f
+csat_bl sat_bl 0 2f
+
+* The inject latch starts closed, as it is after any ph2, so that phi does not come
+* out of the operating point high.
+.ic v(xdut.xclkgen.held)=0
 
 .control
-save v(inp) v(inn) v(outp) v(outn) v(xdut.phi) v(vdda)
+save v(inp) v(inn) v(outp) v(outn) v(xdut.phi) v(vdda) v(clk) v(sat_ah) v(sat_al) v(sat_bh) v(sat_bl)
 shell iverilog -g2012 -P fbctl_cosim.FIRST_COUNT=48 -o fbctl_capture.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
 tran 0.5u 5m 0 2u
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let phi = v(xdut.phi)
 let supply = v(vdda)
+let clock = v(clk)
+let ah = v(sat_ah)
+let al = v(sat_al)
+let bh = v(sat_bh)
+let bl = v(sat_bl)
 set wr_singlescale
 set wr_vecnames
-wrdata capture.txt vid vod phi supply
+wrdata capture.txt vid vod phi supply clock ah al bh bl
 .endc
 .end

@@ -21,7 +21,7 @@ vin srcp 0 dc {vdd/2} ac 1
 vref srcn 0 dc {vdd/2}
 rsrcp srcp inp 1k noisy=0
 rsrcn srcn inn 1k noisy=0
-xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda 0 afe_core
 * DC closure of the hold state through 1 TH inductors (bench artifice, open at audio)
 xhold an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias hold_state
 cloadp outp 0 1p
@@ -32,7 +32,7 @@ cloadn outn 0 1p
 vmems msrcp 0 dc 0 ac 1
 xmemsp minp msrcp vcm mems
 xmemsn minn 0 vcm mems
-xmdut minp minn moutp moutn vcm clk inject mvba mvbb man map mbn mbp mncmfb mnbias mvrefn mvrefp vdda 0 afe_core
+xmdut minp minn moutp moutn vcm clk inject mvba mvbb man map mbn mbp mncmfb mnbias mvrefn mvrefp msat_ah msat_al msat_bh msat_bl vdda 0 afe_core
 * DC closure of the hold state through 1 TH inductors (bench artifice, open at audio)
 xmhold man map mbn mbp mvba mvbb mncmfb moutp moutn vcm mvrefn mvrefp mnbias hold_state
 cmloadp moutp 0 1p

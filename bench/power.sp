@@ -21,9 +21,10 @@ rclk clksrc clk 1k
 .model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
 vrst rstsrc 0 pwl(0 0 10u 0 10.005u {vdig})
 vtest testsrc 0 {vdig}
-atologic [testsrc rstsrc clk] [test_d rst_d clk_d] to_logic
-actl [test_d rst_d clk_d] [inject_d] fbctl_model
-atoanalog [inject_d] [injectsrc] to_analog
+* satdet's decisions reach fbctl as sat[3:0], the high bits of its input vector.
+atologic [sat_bl sat_bh sat_al sat_ah testsrc rstsrc clk] [sbl_d sbh_d sal_d sah_d test_d rst_d clk_d] to_logic
+actl [sbl_d sbh_d sal_d sah_d test_d rst_d clk_d] [recovering_d inject_d] fbctl_model
+atoanalog [recovering_d inject_d] [recovering injectsrc] to_analog
 rinject injectsrc inject 1k
 
 * MEMS SOURCES
@@ -33,11 +34,16 @@ xmemsp inp srcp vcm mems
 xmemsn inn srcn vcm mems
 
 * FRONT END AND LOADS
-xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda 0 afe_core
 * Settled start: holds the gate, averaged and ncmfb nodes in the operating point only
 xsettle an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias settled_state
 cloadp outp 0 1p
 cloadn outn 0 1p
+* fbctl's sat inputs, about one gate each
+csat_ah sat_ah 0 2f
+csat_al sat_al 0 2f
+csat_bh sat_bh 0 2f
+csat_bl sat_bl 0 2f
 
 .control
 save i(vdda) v(vdda)

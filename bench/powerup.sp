@@ -21,9 +21,10 @@ rclk clksrc clk 1k
 * test_mode follows the digital supply up and stays high. rst_n is released after the ramp.
 vrst rstsrc 0 pwl(0 0 110u 0 110.005u {vdig})
 vtest testsrc 0 pwl(0 0 100u {vdig})
-atologic [testsrc rstsrc clk] [test_d rst_d clk_d] to_logic
-actl [test_d rst_d clk_d] [inject_d] fbctl_model
-atoanalog [inject_d] [injectsrc] to_analog
+* satdet's decisions reach fbctl as sat[3:0], the high bits of its input vector.
+atologic [sat_bl sat_bh sat_al sat_ah testsrc rstsrc clk] [sbl_d sbh_d sal_d sah_d test_d rst_d clk_d] to_logic
+actl [sbl_d sbh_d sal_d sah_d test_d rst_d clk_d] [recovering_d inject_d] fbctl_model
+atoanalog [recovering_d inject_d] [recovering injectsrc] to_analog
 rinject injectsrc inject 1k
 
 * MEMS SOURCES
@@ -33,9 +34,14 @@ xmemsp inp srcp vcm mems
 xmemsn inn srcn vcm mems
 
 * FRONT END AND LOADS
-xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda 0 afe_core
 cloadp outp 0 1p
 cloadn outn 0 1p
+* fbctl's sat inputs, about one gate each
+csat_ah sat_ah 0 2f
+csat_al sat_al 0 2f
+csat_bh sat_bh 0 2f
+csat_bl sat_bl 0 2f
 
 .control
 save v(outp) v(outn) v(an) v(ap) v(bn) v(bp) v(vrefn) v(vrefp) v(vcm) v(inp) v(inn)

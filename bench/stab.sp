@@ -24,7 +24,7 @@ rclk clksrc clk 1k
 rinject inject 0 1k
 xmemsp inp 0 vcm mems
 xmemsn inn 0 vcm mems
-xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda 0 afe_core
+xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda 0 afe_core
 * DC closure of the hold state through 1 TH inductors (bench artifice, open at audio)
 xhold an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias hold_state
 cloadp outp 0 1p

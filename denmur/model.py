@@ -174,7 +174,8 @@ def model_parameters(saf, capacitors, ac, satdet):
 def run_model(folder, parameters, settings, binary, timeout=600):
     folder.mkdir(parents=True, exist_ok=True)
     arguments = [str(binary)]
-    arguments += [f"+{name}={value:.9g}" for name, value in parameters.items()]
+    arguments += [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}"
+                  for name, value in parameters.items()]
     arguments += [f"+{name}={value}" for name, value in settings.items()]
     (folder / "command.txt").write_text(" ".join(arguments) + "\n")
     result = subprocess.run(arguments, cwd=folder, capture_output=True, text=True, timeout=timeout)

@@ -110,8 +110,26 @@ def powerup_plot():
     save(figure, "model", "powerup_model.png", "Model, block figures at tt, gates 0.5 V below their references")
 
 
+def recovery_plot():
+    trace = np.loadtxt(run_file("model", "model_recovery/recovery.txt"))
+    figure, (differential, common) = plt.subplots(2, 1, figsize=(6, 4.6), sharex=True)
+    seconds = trace[:, 0]
+    differential.plot(seconds, trace[:, 1] * 1e3, label="recovery on")
+    differential.plot(seconds, trace[:, 2] * 1e3, "--", label="recovery off")
+    differential.set_ylabel("outp - outn (mV)")
+    common.plot(seconds, trace[:, 3] * 1e3, label="recovery on")
+    common.plot(seconds, trace[:, 4] * 1e3, "--", label="recovery off")
+    common.set_ylabel("output common mode (mV)")
+    common.set_xlabel("time (s)")
+    for axes in (differential, common):
+        axes.set_xscale("symlog", linthresh=0.1)
+        axes.legend(loc="upper right", fontsize=8)
+        axes.grid(True, which="both", color="0.85")
+    save(figure, "model", "recovery.png", "Model, block figures at tt, clipping charge errors on the gate nodes at t = 0")
+
+
 PLOTTERS = {"gain": gain_plot, "noise": noise_plot, "capture": capture_plot, "testmode": testmode_plot,
-            "powerup": powerup_plot, "phase_offset": phase_offset_plot}
+            "powerup": powerup_plot, "phase_offset": phase_offset_plot, "recovery": recovery_plot}
 
 
 def main():

@@ -80,6 +80,39 @@ def measure(folder):
     return figures(read_table(Path(folder) / "powerup.txt", COLUMNS))
 
 
+def free_figures(table):
+    """Power-up in normal mode with recovery: when recovery runs and when the outputs stay in the window.
+
+    Normal-mode injection moves the gates by about a thousandth of their error each
+    second, so they are not judged settled here, only read at the end.
+    """
+    time = table["time"]
+    # recovering comes through a dac_bridge at the digital supply, which reaches 1.62 V at least.
+    high = table["recover"] > 0.8
+    if not high.any():
+        raise MeasurementError("fbctl never enters recovery")
+    rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
+    falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    vcm = table["vcm"]
+    excursion = np.maximum(np.abs(table["outp"] - vcm), np.abs(table["outn"] - vcm))
+    result = {
+        "recovery_entries": len(rises) + int(high[0]),
+        "recovery_start_ms": float(time[rises[0]] if len(rises) else time[0]) * 1e3,
+        "recovery_end_ms": float(time[falls[-1]]) * 1e3 if len(falls) and not high[-1] else float(time[-1]) * 1e3,
+        "output_settle_ms": settle_time(time, excursion, OUTPUT_WINDOW, "an output") * 1e3,
+        "vod_end_mv": final_mean(time, table["outp"] - table["outn"]) * 1e3,
+        "vocm_end_mv": final_mean(time, (table["outp"] + table["outn"]) / 2 - vcm) * 1e3,
+        "pin_end_mv": final_mean(time, (table["inp"] + table["inn"]) / 2 - vcm) * 1e3,
+    }
+    for gate, reference in GATES.items():
+        result[f"{gate}_end_from_ref_mv"] = (final_mean(time, table[gate]) - final_mean(time, table[reference])) * 1e3
+    return result
+
+
+def measure_free(folder):
+    return free_figures(read_table(Path(folder) / "powerup.txt", COLUMNS + ["recover"]))
+
+
 def plot(folder, path, caption, points=3000):
     import matplotlib
 
@@ -121,6 +154,9 @@ if __name__ == "__main__":
         if len(sys.argv) != 5:
             sys.exit("usage: python3 -m denmur.powerup plot RUN_FOLDER PNG CORNER")
         folder, path, corner = sys.argv[2:]
-        plot(folder, path, f"Extracted OTA and CMFB, others schematic, {corner}. signoff sim bench/powerup.toml powerup --corner {corner}")
+        bench = Path(folder).parent.name
+        plot(folder, path, f"Extracted OTA and CMFB, others schematic, {corner}. signoff sim bench/powerup.toml {bench} --corner {corner}")
+    elif sys.argv[1:2] == ["free"]:
+        main(measure_free)
     else:
         main(measure)

@@ -11,6 +11,16 @@ def rising_edges(time, signal, level):
     return time[index] + fraction * (time[index + 1] - time[index])
 
 
+def decisions_at_edges(time, clock, decisions, supply):
+    """satdet's decisions as fbctl samples them: one row of 0 and 1 for each rising clk edge."""
+    level = float(np.max(supply)) / 2
+    edges = rising_edges(time, clock, level)
+    if len(edges) == 0:
+        raise MeasurementError("clk never rises")
+    return edges, np.array([[np.interp(edge, time, decision) > level for decision in decisions] for edge in edges],
+                           dtype=int)
+
+
 def pulses_per_event(events, pulses, stop):
     """Pulses counted in each window from one event to the next (the last window ends at stop),
     and the pulses that come before the first event."""

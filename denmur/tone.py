@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from .pulses import rising_edges
+from .pulses import decisions_at_edges, rising_edges
 from .waves import MeasurementError, main, read_table
 
 
@@ -41,12 +41,15 @@ def injections(time, phi, supply, start, stop):
 
 
 def measure(folder):
-    table = read_table(folder / "capture.txt", ["time", "vid", "vod", "phi", "supply"])
+    table = read_table(folder / "capture.txt", ["time", "vid", "vod", "phi", "supply", "clock", "ah", "al", "bh", "bl"])
     # Four whole periods at the end of the run, after the start-up transient.
     start, stop = 1e-3, 5e-3
     gain_db, phase_deg = gain(table["time"], table["vid"], table["vod"], 1e3, start, stop)
     moments = injections(table["time"], table["phi"], table["supply"], start, stop)
-    return {"gain_db": gain_db, "phase_deg": phase_deg, "injections": len(moments), "inject_ms": moments[0] * 1e3}
+    edges, decisions = decisions_at_edges(table["time"], table["clock"],
+                                          [table[name] for name in ("ah", "al", "bh", "bl")], table["supply"])
+    return {"gain_db": gain_db, "phase_deg": phase_deg, "injections": len(moments), "inject_ms": moments[0] * 1e3,
+            "clk_edges": len(edges), "decision_cycles": int(np.sum(decisions.any(axis=1)))}
 
 
 if __name__ == "__main__":

@@ -3,8 +3,10 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reading the kit's models and by hand
 calculation. Each row below is a case that breaks the plan as first written, what we changed, and
-the bench or run that now covers it. Rows 9 and 10 came from a second reading of the plan, and rows 11
-to 15 from a review of the first cut as built (its netlists, benches, waveforms and controller).
+the bench or run that now covers it. Rows 9 and 10 came from a second reading of the plan, rows 11
+to 15 from a review of the first cut as built (its netlists, benches, waveforms and controller),
+and rows 16 to 19 from a review of the saturation recovery, the static start-up and the next
+leaves to draw, against the signed-off design.
 
 .. list-table::
    :header-rows: 1
@@ -149,3 +151,41 @@ to 15 from a review of the first cut as built (its netlists, benches, waveforms 
        injection falls near 3 ms, inside the gain window. Its post script prints the instant and
        fails where there is none.
      - capture rows capture_typical and capture at every corner, with inject_ms printed.
+   * - 16
+     - A detector on vba - vbb cannot see a common-mode fault. After power-up from supplies at 0 the
+       PMOS gates sit about 0.5 V below vrefp and both outputs near 1.40 V, while vba - vbb is only
+       the mismatch, so recovery never runs. A model that forces outn = -outp would pass such a
+       start falsely.
+     - serious
+     - Four decisions in satdet, vba and vbb each against vcm plus and minus about 165 mV, HOLD of
+       2048 cycles to cover the 32 to 36 ms common-mode time constant of test mode, and an output
+       common mode in the model read from a block simulation of the CMFB's range.
+     - satdet rows satdet_trip_min and satdet_trip_max at every corner and over 30 mismatch
+       samples; the whole-circuit recovery bench from a common-mode start (rows recovery_entry,
+       recovery_every_cycle and recovery_return at common = 1); model row recovery_common_mode;
+       the transistor power-up in normal mode of `make powerup` (doc/powerup.md).
+   * - 17
+     - A 100 mV step of the MEMS source, with the pins relaxing through their own bias network
+       (2 s), keeps moving the output after recovery has removed the first error, so a 20 mV row
+       within 200 ms fails and recovery re-enters.
+     - serious
+     - The recovery-time limit applies to a charge error on the gate nodes. The source step is
+       printed with recovery on and off.
+     - Model rows recovery_differential and recovery_common_mode; the model bench prints the
+       step figures (step_100mv_on_settle_s and the like) for 100 mV and 500 mV steps.
+   * - 18
+     - Loud bass at legitimate levels trips a short PERSIST, because the averaging passes bass
+       whole. A clipped tone sets the high and the low decision of one vb in turn with almost no
+       gap, so an OR of the decisions looks like a fault.
+     - serious
+     - PERSIST of 400 cycles (25 ms), with each decision counted on its own.
+     - Model row no_false_recovery_tones (20 Hz, 50 Hz and 1 kHz at 500 mV, 200 Hz at 250 mV) and
+       no_false_recovery_phase; the ctl bench checks entry after exactly PERSIST decisions, none
+       after PERSIST - 1, and none on alternating decisions.
+   * - 19
+     - The saf's balancing device Xkn relies on a token source area that the kit's generators
+       cannot draw. Drawn as generated it doubles its p+ area on the NMOS gate node and the net
+       leakage at ff, 70 C goes from -4 fA to +62 fA, a gate shift of about 410 mV.
+     - serious
+     - The saf schematic takes only drawable areas before saf_side is drawn.
+     - Not built yet, listed in signoff/pending (saf_drawable_areas).

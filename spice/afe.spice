@@ -3,14 +3,15 @@
 .include cmfb.spice
 .include saf.spice
 .include clkgen.spice
+.include satdet.spice
 
-.subckt afe inp inn outp outn vcm clk inject vba vbb vdda vssa
-xcore inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda vssa afe_core
+.subckt afe inp inn outp outn vcm clk inject vba vbb sat_ah sat_al sat_bh sat_bl vdda vssa
+xcore inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda vssa afe_core
 .ends afe
 
 * Hold-state benches instance afe_core, which brings the gate nodes, ncmfb
 * and the references out so that bench elements can reach them.
-.subckt afe_core inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp vdda vssa
+.subckt afe_core inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vrefp sat_ah sat_al sat_bh sat_bl vdda vssa
 
 * BLOCKS
 xota an ap bn bp outp outn ncmfb nbias pbias ncas pcas vdda vssa ota
@@ -20,6 +21,7 @@ xcmfb outp outn ncmfb vcm nbias ph1 ph1b ph2 ph2b vdda vssa cmfb
 * reference in every ph2 and the resting top plate stays near its gate.
 xsaf outp outn vba vbb an ap bn bp vcm vrefn vrefp ph1 ph1b ph2 ph2b phi phib ph2 ph2b vdda vssa saf
 xclkgen clk inject ph1 ph1b ph2 ph2b phi phib vdda vssa clkgen
+xsatdet vba vbb vcm ph1 ph1b ph2 ph2b sat_ah sat_al sat_bh sat_bl vdda vssa satdet
 
 * Cin and Cf are built from one 1 pF unit (22.21 um square, edge term included),
 * so their ratio does not depend on the MIM edge term. Top plates face the gate nodes.

@@ -157,3 +157,34 @@ def test_missing_column_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(MeasurementError, match="no such file"):
         measure(tmp_path)
+
+
+# NORMAL-MODE POWER-UP WITH RECOVERY
+from denmur.powerup import free_figures  # noqa: E402
+
+
+def free_run(recover_from=0.025, recover_to=0.18, stop=0.25, step=10e-6):
+    table = power_up(stop=stop, step=step)
+    time = table["time"]
+    table["recover"] = np.where((time >= recover_from) & (time < recover_to), 1.8, 0.0)
+    return table
+
+
+def test_free_run_figures():
+    result = free_figures(free_run())
+    assert result["recovery_entries"] == 1
+    assert result["recovery_start_ms"] == pytest.approx(25, abs=0.02)
+    assert result["recovery_end_ms"] == pytest.approx(180, abs=0.02)
+    # The outputs fall as 0.5 exp(-t / 10 ms) plus 2 mV, inside 150 mV after 10 ln(0.5 / 0.148) ms.
+    assert result["output_settle_ms"] == pytest.approx(10 * math.log(0.5 / 0.148), abs=0.05)
+    assert result["vod_end_mv"] == pytest.approx(4, abs=0.01)
+
+
+def test_free_run_still_recovering_at_the_end():
+    result = free_figures(free_run(recover_to=1.0))
+    assert result["recovery_end_ms"] == pytest.approx(250, abs=0.02)
+
+
+def test_free_run_without_recovery_fails():
+    with pytest.raises(MeasurementError, match="never enters"):
+        free_figures(free_run(recover_from=1.0))

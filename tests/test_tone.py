@@ -58,7 +58,8 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_garbled_file_fails(tmp_path):
-    (tmp_path / "capture.txt").write_text("time vid vod phi supply\n0 1 2 0 1.8\n1e-6 x 3 0 1.8\n")
+    (tmp_path / "capture.txt").write_text("time vid vod phi supply clock ah al bh bl\n0 1 2 0 1.8 0 0 0 0 0\n"
+                                          "1e-6 x 3 0 1.8 0 0 0 0 0\n")
     with pytest.raises(MeasurementError, match="not a number"):
         measure(tmp_path)
 
@@ -76,10 +77,17 @@ def phi_pulses(time, starts, width=31e-6, high=1.8):
     return signal
 
 
-def write_capture(folder, time, phi):
+def clock_wave(time, high=1.8):
+    """16 kHz clk, high in the first half of each cycle, first rising edge at 20 us."""
+    phase = np.mod(time - 20e-6, 62.5e-6)
+    return np.where((time >= 20e-6) & (phase < 31.25e-6), high, 0.0)
+
+
+def write_capture(folder, time, phi, decisions=None):
+    decisions = decisions if decisions is not None else [np.zeros_like(time)] * 4
     rows = np.column_stack([time, 1e-3 * np.sin(2 * math.pi * 1e3 * time), 8e-3 * np.sin(2 * math.pi * 1e3 * time),
-                            phi, np.full_like(time, 1.8)])
-    np.savetxt(folder / "capture.txt", rows, header="time vid vod phi supply", comments="")
+                            phi, np.full_like(time, 1.8), clock_wave(time)] + list(decisions))
+    np.savetxt(folder / "capture.txt", rows, header="time vid vod phi supply clock ah al bh bl", comments="")
 
 
 def test_whole_file(tmp_path):
@@ -111,3 +119,39 @@ def test_injection_before_the_window_fails(tmp_path):
     write_capture(tmp_path, time, phi_pulses(time, [0.4e-3]))
     with pytest.raises(MeasurementError, match="no injection"):
         measure(tmp_path)
+
+
+# DECISIONS AT THE CLK EDGES
+def held_decision(time, cycles, high=1.8):
+    """A decision set in ph2 before each listed rising edge (counted from 0) and held through it."""
+    signal = np.zeros_like(time)
+    for cycle in cycles:
+        edge = 20e-6 + cycle * 62.5e-6
+        signal[(time >= edge - 25e-6) & (time < edge + 20e-6)] = high
+    return signal
+
+
+def test_decision_cycles_counted_at_the_edges(tmp_path):
+    time = clocked_time()
+    quiet = np.zeros_like(time)
+    write_capture(tmp_path, time, phi_pulses(time, [2.99e-3]),
+                  [held_decision(time, [3, 4]), quiet, held_decision(time, [4, 10]), quiet])
+    figures = measure(tmp_path)
+    assert figures["decision_cycles"] == 3
+    assert figures["clk_edges"] == 80
+
+
+def test_decision_between_edges_is_not_counted(tmp_path):
+    time = clocked_time()
+    quiet = np.zeros_like(time)
+    # High only in ph1, after one edge and before the next: fbctl never sees it.
+    between = np.zeros_like(time)
+    between[(time >= 100e-6) & (time < 120e-6)] = 1.8
+    write_capture(tmp_path, time, phi_pulses(time, [2.99e-3]), [quiet, between, quiet, quiet])
+    assert measure(tmp_path)["decision_cycles"] == 0
+
+
+def test_quiet_run_has_no_decision(tmp_path):
+    time = clocked_time()
+    write_capture(tmp_path, time, phi_pulses(time, [2.99e-3]))
+    assert measure(tmp_path)["decision_cycles"] == 0

@@ -10,8 +10,12 @@ sampling rate, and the average is injected back into the input through a 10 fF c
 co-prime counts (761 and 1279 cycles), chosen by a second-order delta-sigma modulator whose input
 is slowly modulated, so that the mean interval is exactly 1000 cycles and the injections hold no
 fixed phase to an in-band tone. A test pin makes it inject on every cycle, which moves the corner to
-about 20 Hz for production test and power-up. A real-number SystemVerilog model of the front end
-(rtl/afe_model.sv) carries the long records: the high-pass corner, the phase offset and power-up.
+about 20 Hz for production test and power-up. A saturation detector (satdet) compares each averaged
+node with vcm plus and minus about vdda/11, and when one decision holds for 25 ms fbctl injects on
+every cycle until the outputs are back, so a charge error or a supply event that clips the outputs
+costs a fraction of a second rather than some 20 s. A real-number SystemVerilog model of the front
+end (rtl/afe_model.sv) carries the long records: the high-pass corner, the phase offset, power-up
+and recovery.
 
 ```
           pin inp --Cin--+ an (NMOS gate) --Cf-- outn     side a drives outn
@@ -24,8 +28,9 @@ about 20 Hz for production test and power-up. A real-number SystemVerilog model 
            outp -> Cs -> Cavg (vbb) -> Cc -> bn, bp on phi
    cmfb    switched-capacitor common-mode feedback -> ncmfb (NMOS tail)
    clkgen  clk -> ph1, ph2 (non-overlapping); inject latched in ph1 -> phi
-   bias    beta multiplier with start-up -> tail and cascode biases, vrefn, vrefp
-   fbctl   clk, rst_n, test_mode -> inject (SystemVerilog, digital supply)
+   bias    beta multiplier with static start-up -> tail and cascode biases, vrefn, vrefp
+   satdet  clocked comparators, vba and vbb each against vcm +- vdda/11 -> sat[3:0]
+   fbctl   clk, rst_n, test_mode, sat[3:0] -> inject, recovering (SystemVerilog, digital supply)
 ```
 
 ## Results
@@ -98,8 +103,10 @@ benches now run the new controller. The open items are listed in signoff/pending
 | clk | in | 16 kHz sampling clock |
 | inject | in | from fbctl |
 | vba, vbb | out | averaged feedback nodes |
+| sat_ah, sat_al, sat_bh, sat_bl | out | satdet decisions (vba high, vba low, vbb high, vbb low), vdda logic, to fbctl's sat[3:0] |
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V, and ground |
 | rst_n, test_mode | in | fbctl inputs, digital supply |
+| recovering | out | fbctl output, high while it runs its saturation recovery, digital supply |
 
 ## Operation
 
@@ -126,6 +133,17 @@ counting in cycles picks the count, and a triangle of +-160 cycles over 128 inje
 input, so the mean interval is exactly 1000 cycles (fb = 16.000 Hz) while the instants spread over
 many periods of a tone near a multiple of fb. The design note on injection pacing gives the choice.
 
+satdet decides in every ph2 whether vba or vbb stands more than its trip level above or below vcm,
+and holds the four decisions through the rising edge of clk, where fbctl samples them as sat[3:0].
+fbctl counts each decision on its own and enters recovery once one has been set in 400 consecutive
+cycles (PERSIST, 25 ms). It then injects on every cycle, as in test mode, while any decision is set
+and for 2048 cycles (HOLD, 128 ms) after all have cleared, and returns to its pacing with the state
+it left. recovering is high for that whole time. Loud audio cannot trip it, because the averaging
+passes a tone of 20 Hz or more to vb for less than half its period, and a clipped tone sets the high
+and the low decision of one vb in turn, which are counted apart. test_mode and rst_n override
+recovery. The bias starts from any state: a weak pull-up that only conducts while the core is dead
+turns its start-up device on, and a copy of the core current turns it off (doc/bias-startup.md).
+
 ## Building and testing
 
 The project needs ngspice 45 with d_cosim and Icarus Verilog, Verilator, Magic and Netgen, Yosys and
@@ -137,8 +155,10 @@ the pending list (signoff/pending).
     make sim     # capture bench at the typical corner; prints the gain
     make test    # pytest, then signoff run on each configuration in signoff/
 
-Both targets set themselves up. `make setup` installs this package with its test extra (numpy,
-pytest) into the running Python once, and the build draws the OTA and the CMFB into build/layout
+Both targets set themselves up. `make setup` makes a virtual environment in build/venv with the
+Python on the PATH (BASE_PYTHON) and installs this package with its test extra (numpy, pytest)
+into it, so a system Python that refuses pip installs serves as well. Every Python step, signoff's
+post scripts and command benches included, runs from that environment. The build draws the OTA and the CMFB into build/layout
 with Magic, compiles the controller for d_cosim and builds the model's testbenches with Verilator
 (build/model). .ci/run checks the tools and calls `make test`. flow/run takes the controller through
 the stock OpenROAD flow on sky130_fd_sc_hd in about 2.5 minutes, as the bench flow.
@@ -148,13 +168,13 @@ Four make targets run outside CI, and their results are committed:
     make crossings   # each block's shortest bench at the crossings of the ranges -> doc/crossings.md
     make sweep       # phase offset against tone frequency on the model -> doc/sweep.csv
     make powerup     # transistor power-up without a settled start -> doc/powerup.md
-    make plots       # datasheet curves and layout pictures -> doc/plots, after pip install '.[plot]'
+    make plots       # datasheet curves and layout pictures -> doc/plots, after build/venv/bin/python3 -m pip install '.[plot]'
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| spice/ | one leaf a file (ota, cmfb, saf, bias, clkgen) and the top level afe |
+| spice/ | one leaf a file (ota, cmfb, saf, bias, clkgen, satdet) and the top level afe |
 | rtl/ | fbctl, its d_cosim wrapper, and the real-number model afe_model |
 | layout/ | Magic scripts that draw the OTA and the CMFB from the kit's device generators |
 | bench/ | sign-off decks, hold-state and MEMS includes, the crossings and power-up configurations, block benches in bench/blocks, the model testbench in bench/model, the controller's Icarus benches in bench/ctl |

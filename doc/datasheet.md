@@ -9,7 +9,8 @@ feedback resistance of about 6 Tohm and a high-pass corner near 30 mHz. fbctl pa
 by dividing the clock by 761 or 1279 cycles, chosen by a delta-sigma modulator whose input is slowly
 modulated, so that the mean interval is exactly 1000 cycles and the instants keep no fixed phase to
 an in-band tone. The test_mode pin makes fbctl inject on every cycle, which moves the corner to
-about 20 Hz for production test and for power-up.
+about 20 Hz for production test and for power-up. A saturation detector (satdet) on the averaged
+nodes lets fbctl do the same on its own when a charge error or a supply event clips the outputs.
 
 ## Ports
 
@@ -19,12 +20,15 @@ about 20 Hz for production test and for power-up.
 | outp, outn | out | outputs, outp - outn = 8 (inp - inn), 1 pF each |
 | vcm | in | output common-mode reference, vdda/2 |
 | clk | in | 16 kHz sampling clock, rail to rail |
-| vba, vbb | out | averaged feedback nodes, for the saturation comparators of later work |
+| vba, vbb | out | averaged feedback nodes, read by satdet |
+| sat_ah, sat_al, sat_bh, sat_bl | out | satdet decisions vba high, vba low, vbb high, vbb low, vdda logic, held from ph2 through the rising edge of clk |
 | vdda, vssa | supply | analog supply and ground |
 | rst_n | in | fbctl reset, active low, digital supply |
 | test_mode | in | fbctl injects on every cycle while high, digital supply |
+| recovering | out | fbctl is in its saturation recovery, changes on rising clk edges, low in test mode and reset, digital supply |
 
-fbctl's inject output drives clkgen's inject input inside the front end.
+fbctl's inject output drives clkgen's inject input inside the front end, and satdet's four
+decisions drive fbctl's sat[3:0] (sat[0] vba high, sat[1] vba low, sat[2] vbb high, sat[3] vbb low).
 
 ## Operating conditions
 
