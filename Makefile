@@ -128,7 +128,8 @@ powerup: setup build
 	$(PYTHON) -m denmur.powerup plot build/powerup/spec/powerup_free/tt doc/plots/powerup_free_transistor.png tt
 
 # Datasheet plots, from typical-corner runs of the benches they show and the sweep's
-# table (make sweep).
+# table (make sweep), and layout pictures of the drawn blocks and of the routed
+# controller (python3 flow/run).
 plots: setup build
 	signoff sim $(CONFIG) ac --corner tt
 	signoff sim $(CONFIG) noise --corner tt
@@ -136,7 +137,7 @@ plots: setup build
 	signoff sim $(CONFIG) testmode --corner tt
 	signoff sim $(CONFIG) model --corner tt
 	$(PYTHON) -m denmur.plots
-	$(PYTHON) -m denmur.layout_plot $(DRAWN)
+	$(PYTHON) -m denmur.layout_plot $(DRAWN) fbctl
 
 clean:
 	rm -rf build

@@ -5,6 +5,8 @@ from pathlib import Path
 import klayout.lay as lay
 
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
+# Blocks that the OpenROAD flow lays out, from `python3 flow/run`, rather than a Magic script.
+FLOW_GDS = {"fbctl": Path("build/flow/results/sky130hd/fbctl/base/6_final.gds")}
 
 
 def draw(gds, png, width=640, height=480):
@@ -25,7 +27,8 @@ def draw(gds, png, width=640, height=480):
 
 def main(arguments):
     for cell in arguments:
-        draw(Path("build/layout") / f"{cell}.gds", Path("doc/plots") / f"{cell}_layout.png")
+        gds = FLOW_GDS.get(cell, Path("build/layout") / f"{cell}.gds")
+        draw(gds, Path("doc/plots") / f"{cell}_layout.png")
     return 0
 
 

@@ -170,6 +170,28 @@ corner and 0.18 ns at the fast one with a 5% derate.
 
 ![Routed controller](plots/fbctl_layout.png)
 
+## Saturation recovery
+
+satdet compares vba and vbb, the averaged copies of outn and outp, with vcm plus and minus a trip
+level of 0.097 vdda in every ph2, four decisions in all, and holds them through the rising edge of
+clk. fbctl samples them there as sat[3:0] and counts each one on its own. Once one decision has
+been set in PERSIST consecutive cycles, fbctl injects on every cycle while any decision is set and
+for HOLD cycles after all have cleared, then returns to its pacing with the count, modulator and
+modulation it held. recovering is high for that whole time, so the host can mark the audio, and
+test_mode and rst_n override it.
+
+| Parameter | Value | Reason |
+|---|---|---|
+| Trip level | 0.097 vdda from vcm (175 mV at 1.8 V) | above the 104 mV that a 250 mV tone at 200 Hz puts on vb, below the clip level, which follows vdda too |
+| PERSIST | 400 cycles (25 ms) | half a period at 20 Hz, so no tone keeps one decision set that long |
+| HOLD | 2048 cycles (128 ms) | about four common-mode time constants of test mode, so the outputs end near their settled level |
+| satdet power | TRIP_POWER | nearly all of it the switching of its clock and reference plates |
+| satdet load on each averaged node | 11.3 to 11.7 fF | a steady capacitance, 2.8% of Cavg, with under 0.01 fC moved per decision |
+
+RECOVERY_TEXT
+
+![Outputs after a clipping charge error on the gate nodes, recovery on and off, model](plots/recovery.png)
+
 ## Layout
 
 The OTA and the CMFB are drawn by layout/ota.tcl and layout/cmfb.tcl from the kit's device

@@ -6,7 +6,7 @@ The feedback-clock controller goes from RTL to a routed block through the stock 
 
 - Yosys reads the SystemVerilog through the flow's slang front end. The configuration and the constraints name only the ports of fbctl, so a change to its pacing needs no change here.
 - The flow repairs at two corners at once. Slow is ss at 100 C and 1.60 V, beyond the 1.62 V and 70 C of the slowest corner. Fast is ff at -40 C and 1.95 V, the kit's fastest library, which stops 30 mV short of the 1.98 V corner.
-- clk runs at 62.5 us with 0.25 ns of uncertainty. rst_n and test_mode arrive within a fifth of the period. inject has half a period, because clkgen latches it while clk is high.
+- clk runs at 62.5 us with 0.25 ns of uncertainty. rst_n, test_mode and sat[3:0] arrive within a fifth of the period. inject and recovering have half a period, because clkgen latches inject while clk is high.
 - Hold repair aims at 0.2 ns, which leaves room for the derate that the flow itself does not apply.
 - The final timing loads one corner's Liberty at a time, reads the parasitics that OpenRCX extracts from the routed block, propagates the clock, and derates cells and nets by 5% (late 1.05, early 0.95). The setup figure includes recovery at the reset pins, and the hold figure includes removal.
 - The route figure is the detailed router's count after its last iteration, checked against its violation report.
@@ -15,20 +15,20 @@ The platform has one set of extraction rules, so both corners see the same typic
 
 ## Results
 
-These come from the routed and extracted layout, made by `signoff sim signoff/denmur.toml flow --corner tt` (about 2 minutes) with the product pacing.
+These come from the routed and extracted layout, made by `python3 flow/run` (about 3 minutes) with the product pacing and recovery (PERSIST 400, HOLD 2048). The recovery counters nearly doubled the flip-flops.
 
 | Quantity | Value |
 |---|---|
-| Standard cells, without fill and taps | 520 |
-| Flip-flops | 58 |
-| Cell area, with taps | 5393 um2 |
-| Die | 104.6 um by 104.6 um, 52% utilised |
+| Instances, with 220 taps | 1025 |
+| Flip-flops | 107 |
+| Cell area, with taps | 8827 um2 |
+| Die | 132.9 um by 132.9 um, 50% utilised |
 | Route violations | 0 |
-| Setup slack, slow | 31247.62 ns |
-| Hold slack, slow | 1.064 ns |
-| Setup slack, fast | 31249.00 ns |
-| Hold slack, fast | 0.184 ns |
+| Setup slack, slow | FLOW_SETUP_SLOW ns |
+| Hold slack, slow | FLOW_HOLD_SLOW ns |
+| Setup slack, fast | FLOW_SETUP_FAST ns |
+| Hold slack, fast | FLOW_HOLD_FAST ns |
 
-At both corners the worst setup path is inject against its half-period budget, and the worst hold path runs from a register of the modulation back to itself.
+At both corners the worst setup path is recovering against its half-period output budget, and the worst hold path runs from a register of the modulation back to itself (timing logs of that run). The picture is drawn from the flow's final GDS by denmur/layout_plot.py (`make plots`).
 
 ![Routed controller](plots/fbctl_layout.png)
