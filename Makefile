@@ -83,12 +83,16 @@ signoff: build
 # The sign-off corners come first in the table, for comparison.
 CROSSINGS := tt ss_cold ff_hot ss_1v62_m20 ff_1v62_70 sf_1v62_m20 sf_1v98_70 fs_1v62_m20 fs_1v98_70 ss_rc_low ff_rc_high
 CROSSING_BENCHES := ac noise stab startup inject leakage power capture testmode satdet
+# satdet's 30 mismatch samples are judged at the sign-off corners alone, because at every
+# crossing they would take longer than the rest of the run.
+CROSSING_NO_SAMPLES := satdet
 
 crossings: setup build
 	@rm -rf build/crossings && mkdir -p build/crossings
 	@for bench in $(CROSSING_BENCHES); do \
-	  ( for corner in $(CROSSINGS); do \
-	      signoff sim bench/crossings.toml $$bench --corner $$corner >build/crossings/$$bench-$$corner.log 2>&1; \
+	  ( samples=""; case " $(CROSSING_NO_SAMPLES) " in *" $$bench "*) samples="--samples 0" ;; esac; \
+	    for corner in $(CROSSINGS); do \
+	      signoff sim bench/crossings.toml $$bench --corner $$corner $$samples >build/crossings/$$bench-$$corner.log 2>&1; \
 	      mkdir -p build/crossings/$$bench-$$corner; \
 	      cp build/signoff/crossings.sim.$$bench/spec/table.md build/crossings/$$bench-$$corner/ 2>/dev/null; \
 	    done ) & \
