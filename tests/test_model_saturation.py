@@ -3,15 +3,9 @@ import subprocess
 from pathlib import Path
 
 import pytest
+from test_model import PARAMETERS
 
 ROOT = Path(__file__).resolve().parents[1]
-
-PARAMETERS = {
-    "cin": 8e-12, "cf": 1e-12, "cgate": 1e-12, "cs": 50e-15, "cavg": 400e-15,
-    "cc_eff_n": 10e-15, "cc_eff_p": 10e-15, "k_n": 0.2, "k_p": 0.2, "gain": 8,
-    "vcm": 0.9, "vrefn": 0.6, "vrefp": 1.2, "rpin": 1e30, "window": 1,
-    "leak_an": 0, "leak_ap": 0, "leak_bn": 0, "leak_bp": 0,
-}
 
 
 @pytest.fixture(scope="module")
