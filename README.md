@@ -36,9 +36,10 @@ and recovery.
 ## Results
 
 The OTA and the CMFB are drawn in Magic (layout/) and every bench simulates them extracted,
-capacitance only. The bias, saf and clkgen are simulated from their schematics with estimated wire
-loads, so a figure marked "extracted core" comes from the extracted OTA and CMFB with the other
-blocks as schematics. "Model" figures come from rtl/afe_model.sv under Verilator, with its block
+capacitance only. The bias, saf, clkgen and satdet are simulated from their schematics with
+estimated wire loads, so a figure marked "extracted core" comes from the extracted OTA and CMFB
+with the other blocks as schematics. The figures come from a run of `.ci/run` on a clean clone of
+this revision. "Model" figures come from rtl/afe_model.sv under Verilator, with its block
 figures simulated on the same netlists at the same corner. `signoff run signoff/denmur.toml` judges
 every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V,
 70 C), and `signoff sim signoff/denmur.toml BENCH --corner C` gives the same figures bench by bench.
@@ -48,32 +49,39 @@ d_cosim.
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | Gain at 1 kHz from the pins, feedback holding | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | ac, extracted core |
-| Gain under mismatch, 30 samples | 17.5 to 18.5 dB | 18.038 to 18.044 | | | ac, extracted core |
+| Gain under mismatch, 30 samples | 17.5 to 18.5 dB | 18.039 to 18.043 | | | ac, extracted core |
 | Upper -3 dB frequency, 1 pF per output | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted core |
 | Input-referred noise, 20 Hz to 10 kHz (.noise estimate, hold state) | at most 15 uVrms (stretch 10) | 8.12 | 7.81 | 8.39 | noise, extracted core |
 | Noise referred to the MEMS source (not a row) | | 15.4 | 15.3 | 15.5 | noise, extracted core |
-| Analog power | at most 5 uW at tt | 3.32 | | | power, extracted core |
+| Analog power, satdet running (satdet's own share 16.5 nW) | at most 5 uW at tt | 3.33 | | | power, extracted core |
 | Gain of a 1 kHz tone of about 5 mV at the pins, 5 ms whole-circuit transient, normal mode, one injection at 2.99 ms | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted core |
-| Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.18 | 7.11 | 7.91 | testmode, extracted core |
+| Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.16 | 7.07 | 7.89 | testmode, extracted core |
 | Normal-mode high-pass corner, over one whole modulation period | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
-| Test-mode settling from 100 mV to 10 mV | at most 40 ms | 17.8 | 17.2 | 18.9 | model |
+| Test-mode settling from 100 mV to 10 mV | at most 40 ms | 17.8 | 17.1 | 18.9 | model |
 | Offset across 8 phases of a 10 mV, 32 Hz tone, worst of 8 start states | at most 5 mV pp | 0.48 | 0.48 | 0.48 | model |
-| Model test-mode time constant against the transistor fit | within 15% | 0.85% | 1.40% | 2.93% | model and its own testmode run |
-| High-pass corner at 70 C over that at -20 C (stretch) | at most 1.5 | 1.004 | 1.007 | 0.977 | model |
+| Model test-mode time constant against the transistor fit | within 15% | 0.45% | 1.38% | 3.39% | model and its own testmode run |
+| High-pass corner at 70 C over that at -20 C (stretch) | at most 1.5 | 1.006 | 1.007 | 0.979 | model |
 | Controller bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | ctl, Icarus |
-| Controller route violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 ns | 0; setup 31247.62 and 31249.00, hold 1.064 and 0.184 | | | flow, routed and extracted |
+| Controller route violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 ns | 0; setup 31247.42 and 31248.91, hold 0.989 and 0.165 | | | flow, routed and extracted |
 | Phi pulses per inject event, short counts | exactly 1 | 1 | 1 | 1 | inject, extracted core |
 | Differential loop phase margin | at least 60 deg | 88.3 | 88.9 | 88.3 | stab, extracted core |
-| Common-mode loop phase margin | at least 45 deg | 90.0 | 89.8 | 89.9 | stab, extracted core |
-| Bias settling after supply ramps of 10 us and 1 ms | at most 500 us | 10.2 | 34.2 | 9.7 | startup, extracted OTA |
+| Common-mode loop phase margin | at least 45 deg | 89.9 | 89.8 | 89.8 | stab, extracted core |
+| Bias settling after supply ramps of 10 us and 1 ms and from the dead state at a steady supply | at most 500 us | 7.8 | 29.7 | 7.7 | startup, extracted OTA |
 | Least tail Vds, gates moved 60 mV either way for leakage | at least 150 mV | 237 | 182 | 288 | ac, extracted core |
 | The same, worst of 30 mismatch samples | at least 150 mV | 221 | | | ac, extracted core |
 | Least output swing before a cascode leaves saturation, same gate moves | at least 150 mV | 311 | 297 | 326 | ac, extracted core |
 | The same, worst of 30 mismatch samples | at least 150 mV | 295 | | | ac, extracted core |
 | Worst gate shift from junction leakage, gmin 1e-15 | at most 60 mV | 5.9 | 3.7 | 40.6 | leakage, schematic |
-| Gate shift after a 10 s test-mode power-up hold from 0.5 V below the references | at most 60 mV | 3.0 | 3.9 | 18.1 | model |
-| Output swing from vcm after that hold | at most 150 mV | 0.44 | 0.58 | 8.65 | model |
-| Differential offset from gate leakage, sides 50% apart | at most 40 mV | 0.86 | 1.12 | 16.8 | model |
+| Gate shift after a 10 s test-mode power-up hold from 0.5 V below the references | at most 60 mV | 13.1 | 7.6 | 32.1 | model |
+| Output swing from vcm after that hold | at most 150 mV | 0.45 | 0.58 | 8.64 | model |
+| Differential offset from gate leakage, sides 50% apart | at most 40 mV | 0.87 | 1.12 | 16.8 | model |
+| Trip levels of the four satdet decisions, |vb - vcm| | 125 to 225 mV | 173.4 to 176.8 | 157.2 to 160.2 | 189.7 to 193.2 | satdet, schematic |
+| The same, 30 mismatch samples | 125 to 225 mV | 145.9 to 202.8 | | | satdet, schematic |
+| Recovery from a differential charge error that clips the outputs, to within 20 mV; satdet cut off | at most 300 ms | 53.1 ms; 20.1 s | 52.1 ms; 19.5 s | 55.2 ms; 21.5 s | model |
+| The same from a common-mode charge error, worse sign | at most 300 ms | 56.2 ms; 24.4 s | 57.2 ms; 25.8 s | 57.3 ms; 23.5 s | model |
+| Recovering cycles with loud tones (500 mV at 20 Hz, 50 Hz, 1 kHz; 250 mV at 200 Hz) and in the phase-offset run | 0 | 0 | 0 | 0 | model |
+| Whole-circuit recovery from differential and common-mode starts: decisions to entry, cycles without injection, decisions at the end | 8, 0, 0 | 8, 0, 0 | 8, 0, 0 | 8, 0, 0 | recovery, extracted core |
+| Clock edges with a satdet decision in the capture run | 0 | 0 | 0 | 0 | capture, extracted core |
 | Differential output offset, hold state, 30 samples (not a row) | | -1.45 to +1.42 | -1.41 to +1.39 | -1.47 to +1.43 | ac, extracted core |
 | OTA loop gain at 1 kHz in the front end's feedback | at least 23.5 dB | 42.9 | 41.0 | 44.7 | ota_block, extracted OTA |
 | Output common mode 47 cycles after a 100 mV start | within 10 mV | -5.1 | -1.4 | -4.6 | cmfb settle, extracted CMFB |
@@ -85,13 +93,13 @@ configurations (signoff/ota.toml and signoff/cmfb.toml), which also run DRC, LVS
 The specification's rows are the gain, its mismatch, the bandwidth, the noise, the power, the
 capture, the test-mode decay, the model rows (high-pass corner, settling, phase offset, agreement
 and the hot-to-cold ratio), the phase margins, the bias settling and the controller's bench, reset
-test and flow. The inject, headroom, window, leakage, power-up, OTA loop-gain and CMFB rows are the
-project's own. The curves, the layout, the pacing sweep and the block figures are in the datasheet
+test and flow. The inject, headroom, window, leakage, power-up, satdet, recovery, OTA loop-gain and
+CMFB rows are the project's own. The curves, the layout, the pacing sweep and the block figures are in the datasheet
 (doc/datasheet.md), and the model's equations in doc/model.md.
 
-`make crossings` ran every transistor bench at eight crossings of the ranges (doc/crossings.md)
-before the pacing rework. The rework changes no transistor, and the inject, capture and power
-benches now run the new controller. The open items are listed in signoff/pending, which CI prints.
+`make crossings` ran every block's shortest bench, satdet's included, at eight crossings of the
+ranges (doc/crossings.md) with satdet and the static start-up in place. The open items are listed
+in signoff/pending, which CI prints.
 
 ## Ports
 
@@ -167,7 +175,7 @@ Four make targets run outside CI, and their results are committed:
 
     make crossings   # each block's shortest bench at the crossings of the ranges -> doc/crossings.md
     make sweep       # phase offset against tone frequency on the model -> doc/sweep.csv
-    make powerup     # transistor power-up without a settled start -> doc/powerup.md
+    make powerup     # transistor power-up without a settled start, test mode and normal mode -> doc/powerup.md
     make plots       # datasheet curves and layout pictures -> doc/plots, after build/venv/bin/python3 -m pip install '.[plot]'
 
 ## Layout of the repository

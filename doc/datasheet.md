@@ -46,50 +46,53 @@ decisions drive fbctl's sat[3:0] (sat[0] vba high, sat[1] vba low, sat[2] vbb hi
 The gate nodes have no DC path other than the injection, and the input pins return to vcm only
 through their own bias network (100 Gohm and 20.5 pF, 2 s). After power-up the host must hold
 test_mode high for five time constants of that network (10 s with the source above), then release
-it. A shorter hold leaves the pins away from vcm, and as they return they drag the gate nodes past
-the tail headroom, where normal-mode injection takes about a minute to bring them back.
+it. A shorter hold leaves the pins away from vcm, and as they return they drag the gate nodes from
+their settled levels, where normal-mode injection takes about a minute to bring them back. The bias
+needs no supply edge: its static start-up brings the core up within 30 us from a ramp or from a dead
+state at a steady supply (row bias_startup).
 
 On the model, with every gate node starting 0.5 V below its reference and the pins at vcm, 10 s of
-test mode and 30 s of normal mode leave the gate nodes within 3.0, 3.9 and 18.1 mV of their settled
-levels after the release and the outputs within 0.4, 0.6 and 8.6 mV of vcm at tt, ss_cold and
-ff_hot (rows powerup_hold, at most 60 mV, and powerup_window, at most 150 mV). A whole-circuit
-transistor run of power-up in test mode with no settled start (`make powerup`, doc/powerup.md)
-brings the outputs back inside vcm plus and minus 150 mV within 8.6 ms at tt and 9.5 ms at
-ss_cold, and the gate nodes within 10 mV of their settled levels within about 117 ms. It leaves
-the pins 190 mV below vcm after 150 ms, which is why the hold lasts seconds.
+test mode and 30 s of normal mode leave the gate nodes within 13.1, 7.6 and 32.1 mV of their
+settled levels after the release and the outputs within 0.45, 0.58 and 8.6 mV of vcm at tt, ss_cold
+and ff_hot (rows powerup_hold, at most 60 mV, and powerup_window, at most 150 mV). The same start in
+normal mode with no hold brings the outputs inside vcm plus and minus 150 mV within 31, 32 and 29 ms
+through the saturation recovery, against 10.2, 12.6 and 8.0 s without it, and they stay there for
+the 40 s of the run.
+
+FREE_POWERUP_TEXT
 
 ## Results
 
 Each row is held at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 70 C)
 by `signoff run signoff/denmur.toml`, unless it names fewer corners. "Extracted" means the OTA and
-CMFB extracted from their layouts with the bias, saf and clkgen as schematics. The model takes its
+CMFB extracted from their layouts with the bias, saf, clkgen and satdet as schematics. The model takes its
 block figures from simulations of the same netlists at the same corner. The same figures come from
 `signoff sim signoff/denmur.toml BENCH --corner C`.
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
 | gain | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | ac, extracted |
-| gain_mismatch, 30 samples at tt | 17.5 to 18.5 dB | 18.038 to 18.044 | | | ac, extracted |
+| gain_mismatch, 30 samples at tt | 17.5 to 18.5 dB | 18.039 to 18.043 | | | ac, extracted |
 | bandwidth | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted |
 | noise, .noise estimate in the hold state | at most 15 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
 | noise_stretch | at most 10 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
-| power, tt only | at most 5 uW | 3.32 | | | power, extracted |
+| power, tt only, satdet running | at most 5 uW | 3.33 | | | power, extracted |
 | capture_typical and capture | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted |
-| test_tau | 3.5 to 12 ms | 7.18 | 7.11 | 7.91 | testmode, extracted |
+| test_tau | 3.5 to 12 ms | 7.16 | 7.07 | 7.89 | testmode, extracted |
 | diff_phase_margin | at least 60 deg | 88.3 | 88.9 | 88.3 | stab, extracted |
-| cm_phase_margin | at least 45 deg | 90.0 | 89.8 | 89.9 | stab, extracted |
-| bias_startup | at most 500 us | 10.2 | 34.2 | 9.7 | startup, extracted |
+| cm_phase_margin | at least 45 deg | 89.9 | 89.8 | 89.8 | stab, extracted |
+| bias_startup, two supply ramps and two dead-state starts | at most 500 us | 7.8 | 29.7 | 7.7 | startup, extracted OTA |
 | hp_corner | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
-| test_settle | at most 40 ms | 17.8 | 17.2 | 18.9 | model |
+| test_settle | at most 40 ms | 17.8 | 17.1 | 18.9 | model |
 | phase_offset | at most 5 mV | 0.48 | 0.48 | 0.48 | model |
-| model_agreement | at most 15% | 0.85 | 1.40 | 2.93 | model against its own testmode run, extracted |
-| hp_ratio_stretch | at most 1.5 | 1.004 | 1.007 | 0.977 | model |
+| model_agreement | at most 15% | 0.45 | 1.38 | 3.39 | model against its own testmode run, extracted |
+| hp_ratio_stretch | at most 1.5 | 1.006 | 1.007 | 0.979 | model |
 | area_ota, area_cmfb (stretch, no limit) | | 1864.2 um2, 424.2 um2 | | | layout |
 | ctl_bench, tt only | 0 failures | 0 | | | ctl, Icarus |
 | ctl_reset, tt only | 0 unknown outputs | 0 | | | ctl, Icarus |
 | flow_route, tt only | 0 violations | 0 | | | flow, routed |
-| flow_setup_slow and flow_setup_fast, tt only | at least 0 ns | 31247.62, 31249.00 | | | flow, routed and extracted |
-| flow_hold_slow and flow_hold_fast, tt only | at least 0 ns | 1.064, 0.184 | | | flow, routed and extracted |
+| flow_setup_slow and flow_setup_fast, tt only | at least 0 ns | 31247.42, 31248.91 | | | flow, routed and extracted |
+| flow_hold_slow and flow_hold_fast, tt only | at least 0 ns | 0.989, 0.165 | | | flow, routed and extracted |
 | inject_once, inject_never_missed | exactly 1 phi pulse | 1 | 1 | 1 | inject, extracted |
 | inject_no_stray | 0 | 0 | 0 | 0 | inject, extracted |
 | tail_headroom, gates moved 60 mV either way | at least 150 mV | 237 | 182 | 288 | ac, extracted |
@@ -97,12 +100,21 @@ block figures from simulations of the same netlists at the same corner. The same
 | output_window, gates moved 60 mV either way | at least 150 mV | 311 | 297 | 326 | ac, extracted |
 | output_window_mismatch, 30 samples at tt | at least 150 mV | 295 | | | ac, extracted |
 | gate_leakage_shift, gmin 1e-15 | at most 60 mV | 5.9 | 3.7 | 40.6 | leakage, schematic saf |
-| powerup_hold | at most 60 mV | 3.0 | 3.9 | 18.1 | model |
-| powerup_window | at most 150 mV | 0.44 | 0.58 | 8.65 | model |
-| leakage_offset, sides 50% apart | at most 40 mV | 0.86 | 1.12 | 16.8 | model |
+| powerup_hold | at most 60 mV | 13.1 | 7.6 | 32.1 | model |
+| powerup_window | at most 150 mV | 0.45 | 0.58 | 8.64 | model |
+| leakage_offset, sides 50% apart | at most 40 mV | 0.87 | 1.12 | 16.8 | model |
+| satdet_trip_min and satdet_trip_max, four decisions, ramps from both sides | 125 to 225 mV | 173.4 to 176.8 | 157.2 to 160.2 | 189.7 to 193.2 | satdet, schematic |
+| satdet_trip_min_mismatch and satdet_trip_max_mismatch, 30 samples at tt | 125 to 225 mV | 145.9 to 202.8 | | | satdet, schematic |
+| recovery_differential | at most 300 ms | 53.1 | 52.1 | 55.2 | model |
+| recovery_common_mode, worse sign | at most 300 ms | 56.2 | 57.2 | 57.3 | model |
+| no_false_recovery_tones, no_false_recovery_phase | 0 recovering cycles | 0 | 0 | 0 | model |
+| recovery_entry, differential and common-mode starts | exactly 8 decisions (PERSIST) | 8 | 8 | 8 | recovery, extracted |
+| recovery_every_cycle, recovery_no_early_injection | 0 | 0 | 0 | 0 | recovery, extracted |
+| recovery_return, decisions set at the last 5 edges | 0 | 0 | 0 | 0 | recovery, extracted |
+| capture_no_decision | 0 edges with a decision | 0 | 0 | 0 | capture, extracted |
 
 The rows from gain to flow_hold are the specification's. The rows from inject_once on are the
-project's own. The OTA's loop gain (ota_loop_gain) and the CMFB's residual (cm_residual) are held
+project's own. The figures come from a run of `.ci/run` on a clean clone of this revision. The OTA's loop gain (ota_loop_gain) and the CMFB's residual (cm_residual) are held
 by signoff/ota.toml and signoff/cmfb.toml, which also run DRC, LVS and extraction. The flow's setup
 slack is large because clk runs at 62.5 us.
 
@@ -162,11 +174,16 @@ the choice of counts and modulation.
 The ctl bench (bench/ctl, Icarus) runs fbctl around the model and checks every normal-mode
 interval, the cycle count over whole modulation periods against 1000 per injection plus the
 modulator's change of error, inject on every test-mode cycle, the edge on
-which inject moves, and the test-mode decay of the model's offset. Its reset test checks inject on
-both clock edges for known levels after reset in either mode. flow/run takes fbctl through the
-stock OpenROAD flow on sky130_fd_sc_hd (doc/flow.md): 520 cells with 58 flip-flops, 5393 um2 of
-cells on a 104.6 um square die, no route violation, and at least 1.06 ns of hold slack at the slow
-corner and 0.18 ns at the fast one with a 5% derate.
+which inject moves, and the test-mode decay of the model's offset. For the recovery it checks entry
+after exactly PERSIST consecutive decisions and none after PERSIST - 1, none on the high and low
+decisions of one vb set in turn, each decision entering on its own, injection on every recovering
+cycle, the exit HOLD cycles after the last decision clears and a decision that returns during HOLD,
+test_mode and reset during recovery, and the injections after a recovery against an instance that
+never entered one, on short settings and on the product's. Its reset test checks inject and
+recovering on both clock edges for known levels after reset in either mode. flow/run takes fbctl
+through the stock OpenROAD flow on sky130_fd_sc_hd (doc/flow.md): 107 flip-flops, 8827 um2 of
+cells with taps on a 132.9 um square die, no route violation, and at least 0.99 ns of hold slack at
+the slow corner and 0.16 ns at the fast one with a 5% derate.
 
 ![Routed controller](plots/fbctl_layout.png)
 
@@ -182,13 +199,46 @@ test_mode and rst_n override it.
 
 | Parameter | Value | Reason |
 |---|---|---|
-| Trip level | 0.097 vdda from vcm (175 mV at 1.8 V) | above the 104 mV that a 250 mV tone at 200 Hz puts on vb, below the clip level, which follows vdda too |
+| Trip level | 0.097 vdda from vcm, 173 to 177 mV at tt, 157 to 160 mV at ss_cold, 190 to 193 mV at ff_hot | above the 104 mV that a 250 mV tone at 200 Hz puts on vb, below the clip level, which follows vdda too |
 | PERSIST | 400 cycles (25 ms) | half a period at 20 Hz, so no tone keeps one decision set that long |
 | HOLD | 2048 cycles (128 ms) | about four common-mode time constants of test mode, so the outputs end near their settled level |
-| satdet power | TRIP_POWER | nearly all of it the switching of its clock and reference plates |
+| satdet power at tt | 16.5 nW (9.2 nA), 0.5% of the front end's | nearly all of it the switching of its clock lines, reference plates and comparator nodes |
 | satdet load on each averaged node | 11.3 to 11.7 fF | a steady capacitance, 2.8% of Cavg, with under 0.01 fC moved per decision |
 
-RECOVERY_TEXT
+The table gives the model's recovery from a charge error on the gate nodes that clips the outputs,
+with the block figures of each corner, from the sign-off run of `signoff run signoff/denmur.toml`.
+The time is until both outputs stay within 20 mV of an instance without the error. The common-mode
+error puts 0.4 V on every gate node, and the worse of its two signs is given.
+
+| Figure (model) | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| Differential charge error, recovery on | at most 300 ms | 53.1 ms | 52.1 ms | 55.2 ms |
+| Differential charge error, satdet cut off | | 20.1 s | 19.5 s | 21.5 s |
+| Common-mode charge error, recovery on | at most 300 ms | 56.2 ms | 57.2 ms | 57.3 ms |
+| Common-mode charge error, satdet cut off | | 24.4 s | 25.8 s | 23.5 s |
+| Recovering cycles in 2 s of 500 mV at 20 Hz, 50 Hz and 1 kHz and 250 mV at 200 Hz | 0 | 0 | 0 | 0 |
+| Recovering cycles in the phase-offset run | 0 | 0 | 0 | 0 |
+| Power-up in normal mode, gates 0.5 V below their references, outputs within 150 mV of vcm, recovery on | | 31.1 ms | 32.3 ms | 29.1 ms |
+| The same with satdet cut off | | 10.2 s | 12.6 s | 8.0 s |
+
+Of the recovery time, 25 ms is PERSIST and the rest the test-mode decay. A step of the MEMS
+source is a different case, because the pins then relax through their own bias network (2 s) and
+the output follows them. A 100 mV differential step puts about 160 mV on the outputs, trips no
+decision, and the outputs are back within 20 mV after 1.64 to 1.68 s either way. A 500 mV step
+clips them. Recovery then enters twice, and the outputs settle within 20 mV after 15.6, 14.8 and
+16.8 s against 13.2, 13.2 and 13.3 s with satdet cut off, because recovery removes the first error
+and the pins' relaxation then drives the outputs the other way. It does shorten the time beyond a
+trip level, from 1.06 to 1.11 s to 29 ms. These step figures are printed by the model bench and
+carry no limit.
+
+The whole circuit, every analog block as transistors and fbctl in d_cosim built with PERSIST 8 and
+HOLD 16, starts from 400 mV of differential output offset and, in a second run, from both outputs
+220 mV above vcm with the NMOS gates beyond the CMFB's range. At every corner fbctl enters recovery
+at the eighth sampled decision, injects in every recovering cycle, and every decision is clear at
+the end of the 6 ms run (bench recovery, rows recovery_entry, recovery_every_cycle,
+recovery_no_early_injection and recovery_return). The capture run sets no decision at any corner
+(row capture_no_decision). The trip levels hold between 125 and 225 mV at every corner and in every
+one of 30 mismatch samples at tt (satdet bench, rows satdet_trip_min and satdet_trip_max).
 
 ![Outputs after a clipping charge error on the gate nodes, recovery on and off, model](plots/recovery.png)
 

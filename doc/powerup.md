@@ -1,8 +1,10 @@
-# Power-up in test mode
+# Power-up
 
-Every sign-off transient starts from the settled state. This note records whole-circuit transistor runs that start from supplies at 0 instead, with no initial condition on any node, to show how the gate nodes and outputs come out of power-up while the host holds test_mode high.
+Every sign-off transient starts from the settled state. This note records whole-circuit transistor runs that start from supplies at 0 instead, with no initial condition on any node, to show how the gate nodes and outputs come out of power-up, first while the host holds test_mode high and then in normal mode with the saturation recovery and no hold.
 
-## Bench
+## Test mode
+
+### Bench
 
 The bench is the test-mode fixture without its settled start:
 - vdda, the digital supply and the vcm source ramp from 0 to their levels over 100 us. vcm reaches the front end through 10 kohm.
@@ -13,7 +15,7 @@ The bench is the test-mode fixture without its settled start:
 
 Each run is 150 ms long. It uses ngspice's default gmin, because 1 pS is under 1% of the 160 pS that test-mode injection gives each gate node.
 
-## Figures
+### Figures
 
 The measurement takes each node's settled level as its mean over the last 5 ms. It refuses a run in which a gate node moves more than 1 mV between the last two 5 ms spans, or in which a node still crosses its band inside the last 5 ms.
 
@@ -27,7 +29,7 @@ The measurement takes each node's settled level as its mean over the last 5 ms. 
 | vod_end_mv, vocm_end_mv | differential output and output common mode less vcm, over the last 5 ms |
 | pin_end_mv | mean of the two pins less vcm, over the last 5 ms |
 
-## Results
+### Results
 
 The runs are `signoff sim bench/powerup.toml powerup --corner tt` and `--corner ss_cold`, with the OTA and CMFB extracted from their layouts and the bias, saf and clkgen as schematics. They took 2088 s (tt) and 2352 s (ss_cold) of CPU on one thread.
 
@@ -58,15 +60,17 @@ The hold-state estimate of the settled level is vref + (vout - vcm) + k (vcm - v
 
 The runs lie within 13 mV of the estimate, mostly above it, and well inside the 60 mV either way at which the headroom rows hold the tails. We have not separated the causes. The leakage bench's gate shift (5.9 mV at tt, 3.7 mV at ss_cold) and the lag behind the rising pins (2 to 3 mV by hand) are of that size.
 
-## Input pins
+### Input pins
 
 The pins follow the gate nodes through Cin at the start (at tt from 0.37 V after the ramp up to 0.71 V at 150 ms), and they return to vcm only through their own bias network (100 Gohm and 20.5 pF, 2 s). Within the run they therefore stay away from vcm, and they end 193 mV below it at tt and 187 mV below it at ss_cold. Injection holds the gate nodes while the pins rise, so the figures above are the state at 150 ms of a hold that must go on.
 
 By hand, a gate node follows its pin with a share of 0.7 to 0.8 (Cin against Cin, Cf and the gate capacitance). If test_mode were released here, the remaining 193 mV at the pins would carry the gates 135 to 155 mV from their settled levels, more than the 60 mV that the headroom rows allow, and normal-mode injection takes about a minute to bring them back. These runs therefore do not shorten the hold of five pin time constants (10 s) that the architecture sets in its Phases section. The model rows powerup_hold and powerup_window cover the release.
 
-## Not run
+### Not run
 
 - ff_hot, which would have taken another 40 minutes of CPU.
 - Mismatch samples, the crossings beyond the three corners and other supply ramps.
 - A clock that runs during the ramp, and digital and analog supplies that ramp at different times.
 - The release of test_mode and the return of the pins to vcm, which take seconds and are left to the model.
+- A rerun of this test-mode bench with satdet and the static start-up of the bias. The figures above predate both. The rerun with `make powerup` ran beside the crossings and the sign-off run on a loaded machine and was stopped by its 75-minute limit before it ended, so it left no figures.
+
