@@ -15,7 +15,7 @@ The platform has one set of extraction rules, so both corners see the same typic
 
 ## Results
 
-These come from the routed and extracted layout, made by `python3 flow/run` (about 3 minutes) with the product pacing and recovery (PERSIST 400, HOLD 2048). The recovery counters nearly doubled the flip-flops.
+These come from the routed and extracted layout, made by `python3 flow/run` (about 3 minutes) with the product pacing and recovery (PERSIST 400, HOLD 2048), and the slacks agree with the flow bench of a clean-clone run of `.ci/run`. The recovery counters nearly doubled the flip-flops.
 
 | Quantity | Value |
 |---|---|
@@ -24,10 +24,10 @@ These come from the routed and extracted layout, made by `python3 flow/run` (abo
 | Cell area, with taps | 8827 um2 |
 | Die | 132.9 um by 132.9 um, 50% utilised |
 | Route violations | 0 |
-| Setup slack, slow | FLOW_SETUP_SLOW ns |
-| Hold slack, slow | FLOW_HOLD_SLOW ns |
-| Setup slack, fast | FLOW_SETUP_FAST ns |
-| Hold slack, fast | FLOW_HOLD_FAST ns |
+| Setup slack, slow | 31247.42 ns |
+| Hold slack, slow | 0.989 ns |
+| Setup slack, fast | 31248.91 ns |
+| Hold slack, fast | 0.165 ns |
 
 At both corners the worst setup path is recovering against its half-period output budget, and the worst hold path runs from a register of the modulation back to itself (timing logs of that run). The picture is drawn from the flow's final GDS by denmur/layout_plot.py (`make plots`).
 
