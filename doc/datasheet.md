@@ -59,7 +59,13 @@ normal mode with no hold brings the outputs inside vcm plus and minus 150 mV wit
 through the saturation recovery, against 10.2, 12.6 and 8.0 s without it, and they stay there for
 the 40 s of the run.
 
-FREE_POWERUP_TEXT
+A whole-circuit transistor run of power-up in test mode with no settled start (`make powerup`,
+doc/powerup.md, made before satdet and the static start-up were added) brings the outputs back
+inside vcm plus and minus 150 mV within 8.6 ms at tt and 9.5 ms at ss_cold, and leaves the pins
+190 mV below vcm after 150 ms, which is why the hold lasts seconds. The same power-up in normal
+mode with the recovery and no hold (also `make powerup`, 250 ms at tt and ss_cold) did not finish
+within its time limit, so no transistor run shows a clean start without the hold, and the host's
+10 s hold stays. The model's start above puts the pins at vcm, so it does not show their drag.
 
 ## Results
 

@@ -74,3 +74,17 @@ By hand, a gate node follows its pin with a share of 0.7 to 0.8 (Cin against Cin
 - The release of test_mode and the return of the pins to vcm, which take seconds and are left to the model.
 - A rerun of this test-mode bench with satdet and the static start-up of the bias. The figures above predate both. The rerun with `make powerup` ran beside the crossings and the sign-off run on a loaded machine and was stopped by its 75-minute limit before it ended, so it left no figures.
 
+## Normal mode with recovery
+
+bench/powerup_free.sp is the test-mode fixture with test_mode held low, so the start is left to the
+saturation recovery (PERSIST 400, HOLD 2048). It runs 250 ms, long enough for the 25 ms of PERSIST,
+the return of the outputs and the 128 ms of HOLD, and its post script (`denmur.powerup free`) prints
+the recovery entries, the start and end of recovery, when both outputs stay within vcm plus and
+minus 150 mV, and the levels of the outputs, pins and gates over the last 5 ms.
+
+The runs at tt and ss_cold with `make powerup` ran beside the sign-off run and the crossings on a
+loaded machine. They reached 250 ms of simulated time in neither case before the bench's 150-minute
+limit stopped them, so they left no figures. The datasheet therefore keeps the host's 10 s hold. On
+the model, the same start with the pins at vcm brings the outputs inside the window within about
+30 ms through the recovery (model bench, free_start_ms), but the model does not start the pins below
+vcm as the transistor power-up does.
