@@ -98,8 +98,8 @@ CMFB rows are the project's own. The curves, the layout, the pacing sweep and th
 (doc/datasheet.md), and the model's equations in doc/model.md.
 
 `make crossings` ran every block's shortest bench, satdet's included, at eight crossings of the
-ranges (doc/crossings.md) with satdet and the static start-up in place, except the ac bench at four
-of them, which had not finished (signoff/pending). The open items are listed in signoff/pending,
+ranges (doc/crossings.md) with satdet and the static start-up in place. The ac mismatch rows at
+sf, 1.98 V, 70 C were stopped part way and are listed in signoff/pending. The open items are listed in signoff/pending,
 which CI prints.
 
 ## Ports
