@@ -99,8 +99,8 @@ CMFB rows are the project's own. The curves, the layout, the pacing sweep and th
 
 `make crossings` ran every block's shortest bench, satdet's included, at eight crossings of the
 ranges (doc/crossings.md) with satdet and the static start-up in place. The ac mismatch rows at
-sf, 1.98 V, 70 C were stopped part way and are listed in signoff/pending. The open items are listed in signoff/pending,
-which CI prints.
+sf, 1.98 V, 70 C were stopped part way. The open items, that one included, are listed in
+signoff/pending, which CI prints.
 
 ## Ports
 
