@@ -349,7 +349,7 @@ def measure(folder, header, netlist, corner_temp, binary, lanes):
         lane_runs = {
             "recovery": (parameters, {"mode": "recovery", "run_s": RECOVERY_RUN_S, "trace": "recovery.txt"}),
             "tones": (parameters, {"mode": "tones", "run_s": 2}),
-            "step": (parameters, {"mode": "step", "run_s": STEP_RUN_S}),
+            "step": (parameters, {"mode": "step", "step_s": STEP_S, "run_s": STEP_RUN_S}),
             "free": (parameters, {"mode": "free", "start_gate": -0.5, "run_s": FREE_RUN_S}),
         }
         outputs = {name: pool.submit(run_model, folder / f"model_{name}", values, settings, binary)
