@@ -104,7 +104,36 @@ def markdown(cells, corners, command, bound=None):
     return "\n".join(lines) + "\n"
 
 
+def update(text, cells, corner, note):
+    """A crossings table with one corner's cells replaced by a later run, and a line that says so."""
+    lines = text.splitlines()
+    header = next((index for index, line in enumerate(lines) if line.startswith("| Row | Limit |")), None)
+    if header is None:
+        raise MeasurementError("the crossings table has no header line")
+    corners = cells_of(lines[header])[2:]
+    if corner not in corners:
+        raise MeasurementError(f"the crossings table has no column {corner}")
+    column = corners.index(corner) + 2
+    found = set()
+    for index in range(header + 2, len(lines)):
+        if not lines[index].startswith("|"):
+            break
+        row = cells_of(lines[index])
+        if row[0] in cells:
+            row[column] = cells[row[0]][corner]
+            lines[index] = "| " + " | ".join(row) + " |"
+            found.add(row[0])
+    missing = sorted(set(cells) - found)
+    if missing:
+        raise MeasurementError(f"the crossings table has no row {', '.join(missing)}")
+    if note not in lines:
+        lines.insert(header - 1, note)
+    return "\n".join(lines) + "\n"
+
+
 def main(arguments):
+    if arguments and arguments[0] == "update":
+        return main_update(arguments[1:])
     folder, config, corners, benches, output = arguments
     corners, benches = corners.split(), benches.split()
     try:
@@ -113,6 +142,20 @@ def main(arguments):
         print(f"crossings: {error}", file=sys.stderr)
         return 1
     Path(output).write_text(markdown(cells, corners, "make crossings", bound_corners(config)))
+    return 0
+
+
+def main_update(arguments):
+    """update FOLDER CONFIG BENCH CORNER TABLE: one bench at one corner rerun into an existing table."""
+    folder, config, bench, corner, output = arguments
+    try:
+        cells = collect(folder, [corner], [bench], row_names(config))
+        text = update(Path(output).read_text(), cells, corner,
+                      f"The {bench} cells at {corner} come from a later `make crossing BENCH={bench} CORNER={corner}`.")
+    except MeasurementError as error:
+        print(f"crossings: {error}", file=sys.stderr)
+        return 1
+    Path(output).write_text(text)
     return 0
 
 

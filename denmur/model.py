@@ -26,6 +26,7 @@ RECOVERY_RUN_S = 40
 STEP_RUN_S = 30
 STEP_S = 0.1
 FREE_RUN_S = 40
+EXIT_RUN_S = 2
 
 
 # DECKS
@@ -257,6 +258,26 @@ def tone_cycles(text):
     return tones
 
 
+def exit_times(text):
+    """Per tone of an exit run: (entry in s, entry to the fall of recovering in s, entries, still recovering)."""
+    exits = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == "exit":
+            try:
+                if len(words) != 7:
+                    raise ValueError
+                exits[float(words[2])] = (float(words[3]), float(words[4]), int(words[5]), int(words[6]) != 0)
+            except ValueError:
+                raise MeasurementError(f"garbled exit line: {line!r}") from None
+    if len(exits) != 3:
+        raise MeasurementError(f"the exit run printed {len(exits)} tones, not 3")
+    for hertz, (_, _, entries, _) in exits.items():
+        if entries == 0:
+            raise MeasurementError(f"the {hertz:g} Hz exit lane never entered recovery")
+    return exits
+
+
 def recovering_cycles(text):
     """Recovering cycles summed over the lanes of a phase run."""
     counts = [line.split() for line in text.splitlines() if line.startswith("recovering ")]
@@ -349,6 +370,7 @@ def measure(folder, header, netlist, corner_temp, binary, lanes):
         lane_runs = {
             "recovery": (parameters, {"mode": "recovery", "run_s": RECOVERY_RUN_S, "trace": "recovery.txt"}),
             "tones": (parameters, {"mode": "tones", "run_s": 2}),
+            "exit": (parameters, {"mode": "exit", "run_s": EXIT_RUN_S}),
             "step": (parameters, {"mode": "step", "step_s": STEP_S, "run_s": STEP_RUN_S}),
             "free": (parameters, {"mode": "free", "start_gate": -0.5, "run_s": FREE_RUN_S}),
         }
@@ -399,6 +421,20 @@ def measure(folder, header, netlist, corner_temp, binary, lanes):
         print(f"tone {hertz:g} Hz, {millivolts:g} mV at the outputs: {entries} entries, {cycles} recovering cycles")
     figure("tone_recovery_cycles", sum(cycles for _, cycles in tones.values()))
     figure("phase_recovery_cycles", recovering_cycles(outputs["phase"]))
+
+    # Each exit lane carries the differential error of the recovery run and a tone at the
+    # clip level from the start. A lane still recovering at the end gives the time so far.
+    exits = exit_times(outputs["exit"])
+    for hertz, (entry_s, exit_s, entries, still) in sorted(exits.items()):
+        if still:
+            print(f"recovery_tone_exit_{hertz:g}hz_ms: still recovering at the end of the {EXIT_RUN_S:g} s run, "
+                  f"{exit_s * 1e3:.2f} ms after the entry at {entry_s * 1e3:.2f} ms, {entries} entries")
+        else:
+            print(f"exit under {hertz:g} Hz at the clip level: entry at {entry_s * 1e3:.2f} ms, recovering fell "
+                  f"{exit_s * 1e3:.2f} ms later, {entries} entries")
+        figure(f"recovery_tone_exit_{hertz:g}hz_ms", exit_s * 1e3)
+    figure("recovery_tone_exit_ms", max(exit_s for _, exit_s, _, _ in exits.values()) * 1e3)
+    figure("recovery_tone_entries", max(entries for _, _, entries, _ in exits.values()))
 
     # Lanes 1 and 2 take a 100 mV step of the MEMS sources and lanes 3 and 4 a 500 mV
     # step, which clips the outputs.

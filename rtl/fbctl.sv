@@ -11,7 +11,7 @@ module fbctl #(
   parameter int STATE_BITS = 15,                // DSM errors and modulation, two's complement
   parameter int FIRST_COUNT = X1,               // cycles from reset to the first injection
   parameter int PERSIST = 400,                  // consecutive cycles of one decision that start recovery
-  parameter int HOLD = 2048                     // recovery cycles after every decision has cleared
+  parameter int HOLD = 2048                     // recovery cycles after the last persistent decision
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -77,7 +77,7 @@ module fbctl #(
   // Each decision keeps its own run, because a clipped bass tone sets the high and the
   // low decision of one vb in turn with almost no gap, and their OR would look like a fault.
   logic [3:0][RUN_BITS-1:0] run, next_run;     // consecutive cycles each decision has been set
-  logic [HOLD_BITS-1:0] remaining;              // hold cycles left once every decision has cleared
+  logic [HOLD_BITS-1:0] remaining;              // hold cycles left after the last persistent decision
   logic persistent, recovery_cycle;
 
   always_comb begin
@@ -91,9 +91,12 @@ module fbctl #(
         next_run[i] = run[i] + 1'b1;
       persistent |= next_run[i] == RUN_BITS'(PERSIST);
     end
-    recovery_cycle = recovering ? (|sat || remaining != '0) : persistent;
+    recovery_cycle = persistent || (recovering && remaining != '0);
   end
 
+  // Recovery exits on the same DC test that starts it. While recovering, the returning Cc
+  // let vb follow a loud tone, which sets a decision in part of every period, so only a
+  // decision held for PERSIST cycles reloads HOLD.
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       run <= '0;
@@ -106,7 +109,7 @@ module fbctl #(
     end else begin
       run <= next_run;
       recovering <= recovery_cycle;
-      if (|sat)
+      if (persistent)
         remaining <= HOLD_BITS'(HOLD);
       else if (remaining != '0)
         remaining <= remaining - 1'b1;

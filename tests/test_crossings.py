@@ -1,6 +1,6 @@
 import pytest
 
-from denmur.crossings import bound_corners, collect, markdown, read_sim_table, row_names
+from denmur.crossings import bound_corners, collect, markdown, read_sim_table, row_names, update
 from denmur.waves import MeasurementError
 
 HEADER = "| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |\n|---|---|---|---|---|---|---|---|\n"
@@ -82,3 +82,23 @@ def test_rows_bound_to_some_corners_are_named(tmp_path):
     assert bound == {"power": ["tt"]}
     text = markdown({"power": {"limit": "at most 5 uW", "tt": "3.3"}}, ["tt"], "make crossings", bound)
     assert "The row power binds at tt only" in text
+
+
+def test_update_replaces_one_corner(tmp_path):
+    names = row_names(write_config(tmp_path))
+    for corner, value in (("cold", "7.1"), ("hot", "8.2")):
+        write_table(tmp_path, "noise", corner, [
+            f"| {NOISE} | at most 15 | {value} | uVrms | {corner} | {value} | {value} | met on the schematic |\n",
+            f"| {NOISE} | at most 10 | {value} | uVrms | {corner} | {value} | {value} | met on the schematic (stretch) |\n"])
+    text = markdown(collect(tmp_path, ["cold", "hot"], ["noise"], names), ["cold", "hot"], "make crossings")
+    later = tmp_path / "later"
+    write_table(later, "noise", "hot", [
+        f"| {NOISE} | at most 15 | 16.2 | uVrms | hot | 16.2 | 16.2 | missed on the schematic |\n",
+        f"| {NOISE} | at most 10 | 16.2 | uVrms | hot | 16.2 | 16.2 | missed on the schematic (stretch) |\n"])
+    cells = collect(later, ["hot"], ["noise"], names)
+    updated = update(text, cells, "hot", "rerun note")
+    assert "| noise | at most 15 uVrms | 7.1 | **16.2** (missed on the schematic) |" in updated
+    assert updated.count("rerun note") == 1
+    assert update(updated, cells, "hot", "rerun note").count("rerun note") == 1
+    with pytest.raises(MeasurementError, match="no column"):
+        update(text, cells, "warm", "rerun note")

@@ -14,9 +14,10 @@ CHECK = re.compile(r"^ctl_tb: check (.+): (\d+) seen, (\d+) missed$")
 RECOVERY_CHECKS = [
     "entry after PERSIST decisions", "no entry after PERSIST - 1 decisions",
     "no entry on alternating decisions", "entry on each decision alone", "inject in recovery",
-    "exit after HOLD", "decision returning in hold", "test mode in recovery", "reset in recovery",
-    "injections against the reference after recovery", "recovering known",
-    "entry after PERSIST decisions, product", "exit after HOLD, product",
+    "exit after HOLD", "persistent decision returning in hold", "short decisions in recovery",
+    "test mode in recovery", "reset in recovery", "injections against the reference after recovery",
+    "recovering known", "entry after PERSIST decisions, product", "exit after HOLD, product",
+    "short decisions in recovery, product", "persistent decision returning in hold, product",
     "injections against the reference after recovery, product", "mean interval after recovery",
 ]
 
@@ -102,6 +103,7 @@ def test_real_benches(tmp_path):
         assert name in checks, name
         assert checks[name][0] > 0 and checks[name][1] == 0, (name, checks[name])
     assert "ctl_tb: product recovery: PERSIST 400, HOLD 2048" in result.stdout
+    assert "ctl_tb: product recovery with a clipped tone: 2049 cycles" in result.stdout
     assert "ctl_tb: check mean interval after recovery: 1 seen, 0 missed" in result.stdout
     assert re.search(r"^reset_tb: lane 0: recovering on [1-9]\d* edges$", result.stdout, re.MULTILINE)
 

@@ -172,8 +172,8 @@ def test_parameter_defaults_need_every_name(tmp_path):
 
 
 # SATURATION FIGURES
-from denmur.model import (common_mode_range, cm_table, lane_results, recovering_cycles, satdet_figures,  # noqa: E402
-                          tone_cycles)
+from denmur.model import (common_mode_range, cm_table, exit_times, lane_results, recovering_cycles,  # noqa: E402
+                          satdet_figures, tone_cycles)
 
 
 def cm_text(shifts, n, p):
@@ -241,3 +241,28 @@ def test_tones_and_phase_counts():
     assert recovering_cycles("recovering 0 0 0\nrecovering 0 1 7\nrecovering 1 0 2\n") == 9
     with pytest.raises(MeasurementError, match="no recovering"):
         recovering_cycles("offset 0 0 1e-3\n")
+
+
+EXIT_TEXT = ("period 128000\nexit 0 100.000 6.25e-03 1.84e-01 1 0\nexit 1 200.000 6.25e-03 2.0 1 1\n"
+             "exit 2 300.000 6.25e-03 1.79e-01 2 0\n")
+
+
+def test_exit_times():
+    exits = exit_times(EXIT_TEXT)
+    assert exits[100.0] == (0.00625, 0.184, 1, False)
+    assert exits[200.0] == (0.00625, 2.0, 1, True)
+    assert exits[300.0][2] == 2
+
+
+def test_exit_times_refuses_short_and_garbled_runs():
+    with pytest.raises(MeasurementError, match="2 tones"):
+        exit_times("\n".join(EXIT_TEXT.splitlines()[:3]))
+    with pytest.raises(MeasurementError, match="garbled"):
+        exit_times(EXIT_TEXT + "exit 3 400.000 6.25e-03 1.0 1\n")
+    with pytest.raises(MeasurementError, match="garbled"):
+        exit_times(EXIT_TEXT.replace("1.84e-01 1 0", "1.84e-01 x 0"))
+
+
+def test_exit_times_needs_an_entry():
+    with pytest.raises(MeasurementError, match="200 Hz exit lane never entered"):
+        exit_times(EXIT_TEXT.replace("2.0 1 1", "0.0 0 0"))

@@ -14,6 +14,8 @@ module ctl_tb;
   localparam int QUICK_HOLD = 12;
   localparam int ALTERNATE_RUNS = 6;
   localparam int PRODUCT_LINGER = 100;          // cycles the product decision stays set after entry
+  localparam int TONE_PERIOD = 80;              // 200 Hz at 16 kHz
+  localparam int TONE_GAP = 10;                 // clear cycles before each half of the tone period
   localparam int TAIL_CYCLES = 200;             // quick pacing compared after the last recovery
 
   // CHECKS
@@ -22,9 +24,9 @@ module ctl_tb;
     RESUMED_INTERVAL, RESUMED_WIDTH, RESUMED_MEAN,
     TEST_INJECT, TEST_SETTLE, TEST_FALL,
     INJECT_EDGE, INJECT_KNOWN,
-    ENTRY, SHORT_RUN, ALTERNATE, EACH_DECISION, RECOVERY_INJECT, EXIT, RETURN,
+    ENTRY, SHORT_RUN, ALTERNATE, EACH_DECISION, RECOVERY_INJECT, EXIT, RETURN, SHORT_RETURN,
     TEST_OVERRIDE, RESET_OVERRIDE, PACING_KEPT, RECOVERING_KNOWN, RECOVERING_EDGE,
-    PRODUCT_ENTRY, PRODUCT_EXIT, RECOVERED_INSTANTS,
+    PRODUCT_ENTRY, PRODUCT_EXIT, PRODUCT_SHORT_RETURN, PRODUCT_RETURN, RECOVERED_INSTANTS,
     RECOVERED_INTERVAL, RECOVERED_WIDTH, RECOVERED_MEAN,
     CHECKS
   } check_t;
@@ -36,11 +38,12 @@ module ctl_tb;
     "inject on a rising clk edge", "inject known",
     "entry after PERSIST decisions", "no entry after PERSIST - 1 decisions",
     "no entry on alternating decisions", "entry on each decision alone", "inject in recovery",
-    "exit after HOLD", "decision returning in hold",
+    "exit after HOLD", "persistent decision returning in hold", "short decisions in recovery",
     "test mode in recovery", "reset in recovery", "injections against the reference after recovery",
     "recovering known",
     "recovering on a rising clk edge",
     "entry after PERSIST decisions, product", "exit after HOLD, product",
+    "short decisions in recovery, product", "persistent decision returning in hold, product",
     "injections against the reference after recovery, product",
     "interval after recovery", "pulse width after recovery", "mean interval after recovery"
   };
@@ -342,17 +345,50 @@ module ctl_tb;
       idle(QUICK, 7, EXIT);
     end
 
-    // A decision back in the middle of the hold, then one back at its last cycle.
+    // A decision back for PERSIST cycles reloads the hold: in the middle of it, on its
+    // last cycle, and on the first cycle after it, where recovering must not drop for one.
     enter(QUICK, 1, RETURN);
-    repeat (hold / 2)
+    repeat ((hold - persist) / 2)
       step(QUICK, 4'b0, 1'b1, RETURN);
-    repeat (3)
+    repeat (persist)
       step(QUICK, 4'b0100, 1'b1, RETURN);
-    repeat (hold)
+    repeat (hold - persist)
       step(QUICK, 4'b0, 1'b1, RETURN);
-    step(QUICK, 4'b0001, 1'b1, RETURN);
+    repeat (persist)
+      step(QUICK, 4'b0001, 1'b1, RETURN);
+    repeat (hold - persist + 1)
+      step(QUICK, 4'b0, 1'b1, RETURN);
+    repeat (persist)
+      step(QUICK, 4'b1000, 1'b1, RETURN);
     leave(QUICK, RETURN);
     idle(QUICK, 5, RETURN);
+
+    // A run that starts before the entry and reaches PERSIST in recovery reloads the hold.
+    for (int count = 1; count <= persist; count++)
+      step(QUICK, count > 3 ? 4'b1001 : 4'b1000, count == persist, RETURN);
+    repeat (3)
+      step(QUICK, 4'b0001, 1'b1, RETURN);
+    leave(QUICK, RETURN);
+    idle(QUICK, 5, RETURN);
+
+    // Decisions that come and go in runs shorter than PERSIST never extend recovery, which
+    // ends HOLD cycles after the entry with a decision still set: one decision with a clear
+    // cycle between runs, the high and low decisions of one vb in turn with no gap, and all
+    // four together.
+    enter(QUICK, 1, SHORT_RETURN);
+    for (int count = 1; count <= hold + persist; count++)
+      step(QUICK, count % persist == 1 ? 4'b0 : 4'b0010, count <= hold, SHORT_RETURN);
+    idle(QUICK, 5, SHORT_RETURN);
+
+    enter(QUICK, 0, SHORT_RETURN);
+    for (int count = 1; count <= hold + persist; count++)
+      step(QUICK, (count - 1) / (persist - 1) % 2 == 0 ? 4'b0010 : 4'b0001, count <= hold, SHORT_RETURN);
+    idle(QUICK, 5, SHORT_RETURN);
+
+    enter(QUICK, 2, SHORT_RETURN);
+    for (int count = 1; count <= hold + persist; count++)
+      step(QUICK, count % persist == 1 ? 4'b0 : 4'b1111, count <= hold, SHORT_RETURN);
+    idle(QUICK, 5, SHORT_RETURN);
 
     // Test mode clears recovery and the runs, in recovery and in the hold.
     enter(QUICK, 0, TEST_OVERRIDE);
@@ -399,9 +435,25 @@ module ctl_tb;
   endtask
 
   // PRODUCT RECOVERY
+  // The tone sets the high and then the low decision of vbb for most of each half period,
+  // and starts with clear cycles, so that the decision of an entry does not run on into it.
+  function automatic logic [3:0] tone(int count);
+    int phase = (count - 1) % TONE_PERIOD;
+
+    if (phase < TONE_GAP)
+      return 4'b0;
+    if (phase < TONE_PERIOD / 2)
+      return 4'b0100;
+    if (phase < TONE_PERIOD / 2 + TONE_GAP)
+      return 4'b0;
+    return 4'b1000;
+  endfunction
+
   // On the product's own PERSIST and HOLD, read from the instance.
   task automatic run_product_recovery();
     int persist = controller.PERSIST;
+    int hold = controller.HOLD;
+    int counted;
 
     $display("product recovery: PERSIST %0d, HOLD %0d", controller.PERSIST, controller.HOLD);
     for (int count = 1; count < persist; count++)
@@ -412,6 +464,34 @@ module ctl_tb;
       step(PRODUCT, 4'b0100, 1'b1, PRODUCT_ENTRY);
     leave(PRODUCT, PRODUCT_EXIT);
     $display("product recovery: %0d cycles", recovery_cycles[PRODUCT]);
+
+    // A clipped tone in recovery never extends it, and recovery ends HOLD cycles after the
+    // entry with the tone still playing.
+    counted = recovery_cycles[PRODUCT];
+    enter(PRODUCT, 2, PRODUCT_SHORT_RETURN);
+    for (int count = 1; count <= hold + 2 * persist; count++)
+      step(PRODUCT, tone(count), count <= hold, PRODUCT_SHORT_RETURN);
+    $display("product recovery with a clipped tone: %0d cycles", recovery_cycles[PRODUCT] - counted);
+
+    // Runs one short of PERSIST with a clear cycle between them do not extend it either.
+    counted = recovery_cycles[PRODUCT];
+    enter(PRODUCT, 0, PRODUCT_SHORT_RETURN);
+    for (int count = 1; count <= hold + 2 * persist; count++)
+      step(PRODUCT, count % persist == 1 ? 4'b0 : 4'b0001, count <= hold, PRODUCT_SHORT_RETURN);
+    idle(PRODUCT, 2, PRODUCT_SHORT_RETURN);
+    $display("product recovery with runs of PERSIST - 1: %0d cycles", recovery_cycles[PRODUCT] - counted);
+
+    // A decision held for PERSIST cycles under the tone reloads the hold.
+    counted = recovery_cycles[PRODUCT];
+    enter(PRODUCT, 3, PRODUCT_RETURN);
+    for (int count = 1; count <= hold / 2; count++)
+      step(PRODUCT, tone(count), 1'b1, PRODUCT_RETURN);
+    repeat (persist)
+      step(PRODUCT, 4'b0010, 1'b1, PRODUCT_RETURN);
+    for (int count = 1; count <= hold + 2 * persist; count++)
+      step(PRODUCT, tone(count), count <= hold, PRODUCT_RETURN);
+    $display("product recovery with a persistent decision under the tone: %0d cycles",
+             recovery_cycles[PRODUCT] - counted);
   endtask
 
   // NORMAL MODE

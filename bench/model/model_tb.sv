@@ -22,8 +22,9 @@ module model_tb #(
   // instance 0 traced each cycle), hp (normal mode from +-start_mv, printed at each
   // whole modulation period), powerup (test mode for hold_s, then normal mode, instance
   // 0 traced every 10 ms), recovery (charge errors against an instance without one),
-  // tones (loud tones at the outputs), step (MEMS source steps), free (power-up with
-  // no test-mode hold). The lanes of the last four are listed under LANES.
+  // tones (loud tones at the outputs), exit (a differential charge error under a tone
+  // at the clip level), step (MEMS source steps), free (power-up with no test-mode hold).
+  // The lanes of the last five are listed under LANES.
   string mode = "phase";
   string trace_file = "trace.txt";
   real tone_hz = 32.0;
@@ -35,6 +36,7 @@ module model_tb #(
   real start_mv = 100.0;
   real start_gate = 0.0;
   real gain = 7.98;                             // the model's own plusarg, for tone levels
+  real clip = 0.3;                              // the model's own window plusarg, output swing either side of vcm
   real diff_error = 1.2;                        // recovery: differential output charge error
   real cm_error = -0.4;                         // recovery: charge error on every gate node, V
   real step_s = 0.1;                            // step: time of the source steps
@@ -46,9 +48,12 @@ module model_tb #(
   // the outputs high, 5 and 6 with the outputs low.
   // step: 0 reference, 1 and 2 a 100 mV source step, 3 and 4 a 500 mV step. free: 1
   // and 2. Odd lanes detect and recover, and the even lane of each pair has satdet cut off.
+  // exit: 0 to 2 each carry the recovery run's differential error and one tone.
   localparam int TONES = 4;
   real tone_hz_list [TONES] = '{20.0, 50.0, 1000.0, 200.0};
   real tone_out_mv [TONES] = '{500.0, 500.0, 500.0, 250.0};   // differential amplitude at the outputs
+  localparam int EXIT_TONES = 3;
+  real exit_hz [EXIT_TONES] = '{100.0, 200.0, 300.0};
   real step_mv [5] = '{0.0, 100.0, 100.0, 500.0, 500.0};      // differential, at the MEMS sources
 
   real vcm_level = 0.9;                         // the model's own plusarg
@@ -107,6 +112,8 @@ module model_tb #(
   longint entries [INSTANCES];
   longint tripped_run [INSTANCES];              // cycles in a row with a decision set
   longint longest_trip [INSTANCES];
+  longint first_recovering [INSTANCES];         // exit: first and last cycle seen recovering
+  longint last_recovering [INSTANCES];
   logic [INSTANCES-1:0] was_recovering;
   int trace;
 
@@ -182,6 +189,22 @@ module model_tb #(
             source_p[index] = level;
             source_n[index] = -level;
           end
+        // Each tone's amplitude at the outputs is the model's output window, so the tone
+        // alone just reaches the clip level on either side.
+        "exit":
+          for (int index = 0; index < INSTANCES; index++) begin
+            real level;
+            level = index < EXIT_TONES
+                    ? clip / gain * pin_scale[index] * $sin(2.0 * PI * exit_hz[index] * time_s)
+                    : 0.0;
+            source_p[index] = level;
+            source_n[index] = -level;
+            if (recovering[index]) begin
+              if (first_recovering[index] < 0)
+                first_recovering[index] = cycle;
+              last_recovering[index] = cycle;
+            end
+          end
         "step":
           for (int index = 0; index < INSTANCES; index++) begin
             real level;
@@ -224,6 +247,15 @@ module model_tb #(
           if (index < TONES)
             $display("tone %0d %.3f %.1f %0d %0d", index, tone_hz_list[index], tone_out_mv[index],
                      entries[index], recovering_cycles[index]);
+        // Lane, tone, time of the entry, time from it to the fall of recovering, entries, and
+        // whether the lane still recovers at the end, where the time runs to the end.
+        "exit":
+          if (index < EXIT_TONES)
+            $display("exit %0d %.3f %.9e %.9e %0d %0d", index, exit_hz[index],
+                     real'(first_recovering[index]) / FS,
+                     first_recovering[index] < 0 ? 0.0
+                                                 : real'(last_recovering[index] + 1 - first_recovering[index]) / FS,
+                     entries[index], recovering[index]);
         default: ;
       endcase
     for (int index = 0; index < INSTANCES; index++)
@@ -247,6 +279,7 @@ module model_tb #(
     void'($value$plusargs("start_mv=%f", start_mv));
     void'($value$plusargs("start_gate=%f", start_gate));
     void'($value$plusargs("gain=%f", gain));
+    void'($value$plusargs("window=%f", clip));
     void'($value$plusargs("diff_error=%f", diff_error));
     void'($value$plusargs("cm_error=%f", cm_error));
     void'($value$plusargs("step_s=%f", step_s));
@@ -273,6 +306,8 @@ module model_tb #(
       entries[index] = 0;
       tripped_run[index] = 0;
       longest_trip[index] = 0;
+      first_recovering[index] = -1;
+      last_recovering[index] = -1;
       // hp: even phases start high and odd ones low, so that their difference
       // carries no leakage offset
       start_offset[index] = mode == "hp" || mode == "decay" ? ((mode == "hp" && index % 2 == 1) ? -1e-3 : 1e-3) * start_mv
@@ -284,6 +319,9 @@ module model_tb #(
     if (mode == "recovery" || mode == "step" || mode == "free")
       for (int index = 1; index < 7; index++)
         detector_on[index] = index % 2 == 1;
+    if (mode == "exit")
+      for (int index = 0; index < EXIT_TONES; index++)
+        start_offset[index] = diff_error;
     if (mode == "recovery") begin
       start_offset[1] = diff_error;
       start_offset[2] = diff_error;

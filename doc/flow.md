@@ -15,20 +15,20 @@ The platform has one set of extraction rules, so both corners see the same typic
 
 ## Results
 
-These come from the routed and extracted layout, made by `python3 flow/run` (about 3 minutes) with the product pacing and recovery (PERSIST 400, HOLD 2048), and the slacks agree with the flow bench of a clean-clone run of `.ci/run`. The recovery counters nearly doubled the flip-flops.
+These come from the routed and extracted layout, made by the flow bench (`signoff sim signoff/denmur.toml flow`, about 3 minutes) with the product pacing and with recovery that ends HOLD cycles after the last persistent decision (PERSIST 400, HOLD 2048). The recovery counters nearly doubled the flip-flops, and the exit on a persistent decision added no flip-flop.
 
 | Quantity | Value |
 |---|---|
-| Instances, with 220 taps | 1025 |
+| Instances, with 225 taps | 1059 |
 | Flip-flops | 107 |
-| Cell area, with taps | 8827 um2 |
-| Die | 132.9 um by 132.9 um, 50% utilised |
+| Cell area, with taps | 8911 um2 |
+| Die | 134.6 um by 134.6 um, 52% utilised |
 | Route violations | 0 |
-| Setup slack, slow | 31247.42 ns |
-| Hold slack, slow | 0.989 ns |
-| Setup slack, fast | 31248.91 ns |
-| Hold slack, fast | 0.165 ns |
+| Setup slack, slow | 31247.49 ns |
+| Hold slack, slow | 1.056 ns |
+| Setup slack, fast | 31248.95 ns |
+| Hold slack, fast | 0.168 ns |
 
-At both corners the worst setup path is recovering against its half-period output budget, and the worst hold path runs from a register of the modulation back to itself (timing logs of that run). The picture is drawn from the flow's final GDS by denmur/layout_plot.py (`make plots`).
+At both corners the worst setup path is recovering against its half-period output budget, and the worst hold path runs from the top bit of the pacing counter to its bit 1 (timing logs of that run). The picture is drawn from the flow's final GDS by denmur/layout_plot.py (`make plots`).
 
 ![Routed controller](plots/fbctl_layout.png)

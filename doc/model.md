@@ -4,7 +4,7 @@ rtl/afe_model.sv is a discrete-time model of the front end with one update per s
 It carries charge, not transfer functions, so test mode, normal mode and power-up come out of the
 same equations. fbctl drives it as RTL, and bench/model/model_tb.sv runs 64 instances of the pair
 under Verilator, one for each controller start state and tone phase (model_tb), or eight for the
-recovery, tone, step and free power-up runs (lanes_tb).
+recovery, tone, exit, step and free power-up runs (lanes_tb).
 
 ## Equations
 
@@ -89,6 +89,7 @@ deck at -20 and 70 C for the hot-to-cold ratio of the high-pass corner.
 | recovery_diff_off_s, recovery_cm_off_s | the same with satdet cut off from fbctl |
 | tone_recovery_cycles | recovering cycles in 2 s of tones at the outputs: 500 mV differential at 20 Hz, 50 Hz and 1 kHz, 250 mV at 200 Hz |
 | phase_recovery_cycles | recovering cycles in the phase-offset run, every lane |
+| recovery_tone_exit_ms | the differential charge error of the recovery run under a tone at the output window, on from the start at 100, 200 or 300 Hz, one tone to a lane, for 2 s: time from the first entry to the last fall of recovering, worst tone |
 | step_100mv_on_settle_s and the like | 100 mV and 500 mV differential steps of the MEMS sources, recovery on and off: time until both outputs stay within 20 mV of an instance without the step, recovery entries and the longest run of cycles with a decision set |
 | free_start_ms, free_start_off_s | power-up in normal mode with no test_mode hold, gates 0.5 V below their references: time until both outputs stay within 150 mV of vcm, recovery on and off |
 | cm_range_n_mv, cm_range_p_mv | common gate shifts at which the output common mode leaves 50 mV, NMOS downward and PMOS upward |
@@ -96,3 +97,32 @@ deck at -20 and 70 C for the hot-to-cold ratio of the high-pass corner.
 The update rule is checked against two test-mode cycles worked by hand (tests/test_model.py), and
 the decisions and the common-mode root against cases worked by hand
 (tests/test_model_saturation.py).
+
+## Recovery exit
+
+fbctl enters recovery when one decision has been set for PERSIST consecutive cycles (400), and
+ends it HOLD cycles (2048) after the last cycle on which some decision has been set for PERSIST
+cycles. A decision that comes and goes in shorter runs during recovery does not extend it. The
+exit uses the same DC test as the entry because the returning Cc share the gate level with Cavg in
+every ph1 of a recovery, so vb follows the output with a gain of about 0.6 at 200 Hz and a tone at
+the clip level sets a decision in part of every period.
+
+The exit run gives lanes 0 to 2 the differential charge error of the recovery run and a tone from
+the start, whose amplitude at the outputs is the model's output window (the window plusarg, 312.5
+mV per side at tt). Each lane prints its first entry, the time from it to the last fall of
+recovering, and its entries. A lane still recovering at the end of the 2 s run gives the time to
+the end.
+
+Results at tt on the model (lanes_tb with the block figures of a tt model bench run):
+
+| Tone | Entry | Entry to the fall of recovering | Entries |
+|---|---|---|---|
+| 100 Hz | 25.06 ms | 130.06 ms | 1 |
+| 200 Hz | 25.06 ms | 131.31 ms | 1 |
+| 300 Hz | 25.06 ms | 131.94 ms | 1 |
+
+The same lanes with the block figures that the bench passes to its 70 C and -20 C high-pass runs
+fall within 0.1 ms of these. A lanes_tb built with the earlier rule, which reloaded HOLD
+on any set decision, was still recovering at the end of the 2 s run in every lane. The recovery,
+tone, step and free runs at tt print the same lines under both rules. The exit run has not been
+made at ss_cold or ff_hot.
