@@ -27,6 +27,9 @@ xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vref
 .param nshift=0 pshift=0
 * DC closure of the hold state through 1 TH inductors (bench artifice, open at audio)
 xhold an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias hold_state nshift={nshift} pshift={pshift}
+* Newton starts from outputs at vcm. From the default start it once settled on a state of the
+* closure with both outputs near 0.27 V (design note on a false operating point of the ac bench).
+.nodeset v(outp)={vdd/2} v(outn)={vdd/2}
 cloadp outp 0 1p
 cloadn outn 0 1p
 

@@ -63,6 +63,10 @@ csat_bl sat_bl 0 2f
 .control
 save v(inp) v(inn) v(outp) v(outn) v(xdut.phi) v(vdda) v(clk) v(sat_ah) v(sat_al) v(sat_bh) v(sat_bl)
 shell iverilog -g2012 -P fbctl_cosim.FIRST_COUNT=48 -o fbctl_capture.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
+* ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
+* timepoints. At 3 satdet decides as it does at 1 in the recovery bench, and at 7 it
+* does not (design note on sign-off cost).
+set xtrtol=3
 tran 0.5u 5m 0 2u
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)

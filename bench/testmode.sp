@@ -48,6 +48,10 @@ xoffset outp outn vcm output_offset offset=0.1
 
 .control
 save v(outp) v(outn)
+* ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
+* timepoints. At 3 satdet decides as it does at 1 in the recovery bench, and at 7 it
+* does not (design note on sign-off cost).
+set xtrtol=3
 tran 0.5u 8m 0 2u
 let vod = v(outp) - v(outn)
 set wr_singlescale

@@ -26,6 +26,9 @@ RECOVERY_RUN_S = 40
 STEP_RUN_S = 30
 STEP_S = 0.1
 FREE_RUN_S = 40
+# Each deck and model run ends by itself. The guard only stops a hung simulator, so it sits
+# above the bench's own bound rather than near the run's time on an idle machine.
+HANG_S = 7200
 EXIT_RUN_S = 2
 
 
@@ -61,7 +64,7 @@ def compose(deck, header, netlist, temp=None):
     return text.replace("$ROOT", str(ROOT))
 
 
-def run_deck(folder, text, timeout=900):
+def run_deck(folder, text, timeout=HANG_S):
     """Run one deck in its own folder and return the figures it printed."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -172,7 +175,7 @@ def model_parameters(saf, capacitors, ac, satdet):
 
 
 # MODEL RUNS
-def run_model(folder, parameters, settings, binary, timeout=600):
+def run_model(folder, parameters, settings, binary, timeout=HANG_S):
     folder.mkdir(parents=True, exist_ok=True)
     arguments = [str(binary)]
     arguments += [f"+{name}={value:.9g}" if isinstance(value, float) else f"+{name}={value}"

@@ -5,8 +5,9 @@ The plan was reviewed before any circuit was drawn, by reading the kit's models 
 calculation. Each row below is a case that breaks the plan as first written, what we changed, and
 the bench or run that now covers it. Rows 9 and 10 came from a second reading of the plan, rows 11
 to 15 from a review of the first cut as built (its netlists, benches, waveforms and controller),
-and rows 16 to 19 from a review of the saturation recovery, the static start-up and the next
-leaves to draw, against the signed-off design.
+rows 16 to 19 from a review of the saturation recovery, the static start-up and the next
+leaves to draw, against the signed-off design, and row 20 from a review of the programmable-gain
+stage's plan that also holds for the front end as built.
 
 .. list-table::
    :header-rows: 1
@@ -189,3 +190,17 @@ leaves to draw, against the signed-off design.
      - serious
      - The saf schematic takes only drawable areas before saf_side is drawn.
      - Not built yet, listed in signoff/pending (saf_drawable_areas).
+   * - 20
+     - Recovery cannot end while a loud tone plays. During recovery the returning Cc share the
+       gate level with Cavg in every ph1, so vb follows the output with a gain of about 0.6 at
+       200 Hz, and a tone at the clip level (about 290 mV per side) sets a decision in part of
+       every period. fbctl reloaded HOLD on any set decision, so recovering stayed high, and the
+       corner near 25 Hz, for as long as the tone played.
+     - serious
+     - While recovering, fbctl reloads HOLD only on a cycle where some decision has been set for
+       PERSIST consecutive cycles, the same DC test that starts recovery.
+     - Model row recovery_exit_tones (a clipping charge error under a tone at the clip level at
+       100, 200 and 300 Hz, recovering falls within 300 ms of the entry); the ctl bench checks
+       that short runs during recovery do not extend it, that a decision held for PERSIST cycles
+       reloads HOLD, and a clipped 200 Hz tone on the product's timing; planted fault
+       fbctl_hold_on_any (the old rule) caught by the ctl bench.

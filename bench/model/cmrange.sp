@@ -3,6 +3,11 @@ Denmur model: output common mode against a common shift of the NMOS or PMOS gate
 .include ../hold.inc
 .include ../mems.inc
 
+* Plain Newton fails at every point of this closure and spends its 1000 iterations (itl1)
+* before gmin stepping finds the point, so the deck starts with gmin stepping. The table is
+* the same to 10 nV at tt and costs a third of the time.
+.option noopiter
+
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vcmsrc vcmsrc 0 {vdd/2}

@@ -5,6 +5,7 @@ Each cell is the worst value of the row at that corner, on the netlists the conf
 simulates. A missed row is in bold with its status.
 The row capture_typical binds at tt only, and is shown elsewhere for comparison.
 The row power binds at tt only, and is shown elsewhere for comparison.
+The ac cells at sf_1v98_70 come from a later `make crossing BENCH=ac CORNER=sf_1v98_70`.
 
 | Row | Limit | tt | ss_cold | ff_hot | ss_1v62_m20 | ff_1v62_70 | sf_1v62_m20 | sf_1v98_70 | fs_1v62_m20 | fs_1v98_70 | ss_rc_low | ff_rc_high |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -13,8 +14,8 @@ The row power binds at tt only, and is shown elsewhere for comparison.
 | bandwidth | at least 20 kHz | 148.12 | 115.15 | 189.53 | 140.57 | 144.4 | 135.81 | 151.79 | 143.57 | 157.22 | 176.78 | 125.01 |
 | tail_headroom | at least 150 mV | 236.64 | 181.75 | 286.95 | 181.83 | 260.13 | 176.16 | 286.22 | 185.57 | 283.12 | 182.06 | 286.04 |
 | output_window | at least 150 mV | 310.51 | 297.3 | 326.44 | 294.95 | 161.66 | 299.1 | 336.99 | 284.92 | 325.18 | 292.01 | 326.83 |
-| tail_headroom_mismatch | at least 150 mV | 220.75 | 167.23 | 272.35 | 168.03 | 244.53 | 162.11 | **** (not measured) | 170.87 | 268.06 | 168.36 | 269.95 |
-| output_window_mismatch | at least 150 mV | 294.78 | 281.83 | 309.11 | 279.56 | **145.86** (missed on the schematic) | 279.2 | **** (not measured) | 270.14 | 309.66 | 276.69 | 311.44 |
+| tail_headroom_mismatch | at least 150 mV | 220.75 | 167.23 | 272.35 | 168.03 | 244.53 | 162.11 | 258.9 | 170.87 | 268.06 | 168.36 | 269.95 |
+| output_window_mismatch | at least 150 mV | 294.78 | 281.83 | 309.11 | 279.56 | **145.86** (missed on the schematic) | 279.2 | 174.82 | 270.14 | 309.66 | 276.69 | 311.44 |
 | noise | at most 15 uVrms | 8.1178 | 7.8065 | 8.3912 | 7.7489 | 8.5097 | 7.7655 | 8.3936 | 7.7687 | 8.4585 | 7.6867 | 8.5238 |
 | noise_stretch | at most 10 uVrms | 8.1178 | 7.8065 | 8.3912 | 7.7489 | 8.5097 | 7.7655 | 8.3936 | 7.7687 | 8.4585 | 7.6867 | 8.5238 |
 | diff_phase_margin | at least 60 deg | 88.271 | 88.856 | 88.263 | 88.795 | 88.323 | 88.309 | 88.294 | 88.256 | 88.21 | 88.743 | 88.294 |

@@ -1,0 +1,16 @@
+# The ac bench settled on a false operating point
+
+The crossing run of the ac bench at sf, 1.98 V, 70 C, with the gates moved +60 mV (nshift and
+pshift) and mismatch sample 9, printed an output common-mode error of -720 mV, an output offset of
+-540 mV, a least tail Vds of 33 mV and a gain of -10 dB, and its f3db measure found nothing, so the
+run gave no value for tail_headroom_mismatch or output_window_mismatch. The other 119 cases of
+those rows at that corner were normal.
+
+Nothing in the circuit was wrong. The hold-state closure feeds each gate node, averaged node and
+ncmfb from a source that follows the outputs, so the bench's DC equations have more than one
+solution, and plain Newton from the default start reached one with both outputs near 0.27 V. The
+same deck with Newton skipped (`noopiter`, gmin stepping first) reached the normal state: -14.1 mV
+of common-mode error, 293 mV of least tail Vds, 333 mV of window, 18.05 dB and 157.9 kHz.
+
+The bench now gives Newton a start with both outputs at vcm (`.nodeset`). That sample then reads
+the same state as with gmin stepping (-14.1 mV, 293.2 mV, 333.0 mV, 18.05 dB, 157.9 kHz).
