@@ -16,7 +16,7 @@ VERILATOR_FLAGS := --binary --timing -O3 -j 2 --top-module model_tb
 DRAWN := ota cmfb
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all setup build layout sim test pytest signoff plots crossings sweep powerup clean
+.PHONY: all setup build layout sim test pytest signoff plots crossings crossing sweep powerup clean
 
 all: build
 
@@ -49,7 +49,7 @@ endef
 build/model/model_tb: $(MODEL)
 	$(call verilate,model_tb,,$(MODEL))
 
-# Eight lanes, for the recovery, tone, step and free runs, which use five.
+# Eight lanes, for the recovery, tone, exit, step and free runs.
 build/model/lanes_tb: $(MODEL)
 	$(call verilate,lanes_tb,-GSTATES=1,$(MODEL))
 
@@ -98,6 +98,15 @@ crossings: setup build
 	    done ) & \
 	done; wait
 	$(PYTHON) -m denmur.crossings build/crossings bench/crossings.toml "$(CROSSINGS)" "$(CROSSING_BENCHES)" doc/crossings.md
+
+# One bench at one crossing, rerun into the committed table, for a cell that a full run
+# left out: make crossing BENCH=ac CORNER=sf_1v98_70
+crossing: setup build
+	@test -n "$(BENCH)" -a -n "$(CORNER)" || { echo "make crossing needs BENCH and CORNER"; exit 1; }
+	@rm -rf build/crossings/$(BENCH)-$(CORNER) build/crossings/$(BENCH)-$(CORNER).run && mkdir -p build/crossings/$(BENCH)-$(CORNER)
+	signoff sim bench/crossings.toml $(BENCH) --corner $(CORNER) -j 2 --out build/crossings/$(BENCH)-$(CORNER).run
+	cp build/crossings/$(BENCH)-$(CORNER).run/spec/table.md build/crossings/$(BENCH)-$(CORNER)/
+	$(PYTHON) -m denmur.crossings update build/crossings bench/crossings.toml $(BENCH) $(CORNER) doc/crossings.md
 
 # PACING SWEEP
 # Phase offset against tone frequency on the model, outside CI (about 35 minutes on 8
