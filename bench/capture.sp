@@ -64,10 +64,11 @@ csat_bl sat_bl 0 2f
 save v(inp) v(inn) v(outp) v(outn) v(xdut.phi) v(vdda) v(clk) v(sat_ah) v(sat_al) v(sat_bh) v(sat_bl)
 shell iverilog -g2012 -P fbctl_cosim.FIRST_COUNT=48 -o fbctl_capture.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
 * ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
-* timepoints. At 3 satdet decides as it does at 1 in the recovery bench, and at 7 it
-* does not (design note on sign-off cost).
-set xtrtol=3
-tran 0.5u 5m 0 2u
+* timepoints. xtrtol restores 7. At 7 satdet set decisions with vb up to 28 mV short of
+* its trip level in the recovery bench, and here vb stays over 100 mV from every trip
+* (design note on sign-off cost).
+set xtrtol=7
+tran 0.5u 5m 0 5u
 let vid = v(inp) - v(inn)
 let vod = v(outp) - v(outn)
 let phi = v(xdut.phi)

@@ -52,9 +52,10 @@ xoffset outp outn vcm output_offset offset=0.1
 save v(inject) v(xdut.phi) v(outp) v(outn) v(vba) v(vbb) v(vdda)
 shell iverilog -g2012 -P fbctl_cosim.SHORT_COUNTS=1 -o fbctl_short.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
 * ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
-* timepoints. At 3 satdet decides as it does at 1 in the recovery bench, and at 7 it
-* does not (design note on sign-off cost).
-set xtrtol=3
+* timepoints. xtrtol restores 7. At 7 satdet set decisions with vb up to 28 mV short of
+* its trip level in the recovery bench, and here vb stays over 100 mV from every trip
+* (design note on sign-off cost).
+set xtrtol=7
 tran 0.1u 1m 0 0.5u
 let inj = v(inject)
 let phi = v(xdut.phi)

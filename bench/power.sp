@@ -48,9 +48,10 @@ csat_bl sat_bl 0 2f
 .control
 save i(vdda) v(vdda)
 * ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
-* timepoints. At 3 satdet decides as it does at 1 in the recovery bench, and at 7 it
-* does not (design note on sign-off cost).
-set xtrtol=3
+* timepoints. xtrtol restores 7. At 7 satdet set decisions with vb up to 28 mV short of
+* its trip level in the recovery bench, and here vb stays over 100 mV from every trip
+* (design note on sign-off cost).
+set xtrtol=7
 * Test mode switches phi on every cycle, the most switching the front end sees.
 tran 0.5u 2m 0 2u
 let supply_power = -v(vdda)*i(vdda)

@@ -2,6 +2,10 @@ Denmur power-up in test mode: supplies ramp from 0 and the gate nodes start wher
 .include ../spice/afe.spice
 .include mems.inc
 
+* satdet's decisions are read right only with Gear integration (design note on the
+* saturation detector).
+.option method=gear
+
 * SUPPLIES AND REFERENCES
 vdda vdda 0 pwl(0 0 100u {vdd})
 vdig vdig 0 pwl(0 0 100u {vdig})
@@ -13,18 +17,11 @@ vclk clksrc 0 pulse(0 {vdd} 120u 5n 5n 31.245u 62.5u)
 rclk clksrc clk 1k
 
 * CONTROLLER
-.model fbctl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/fbctl.vvp"]
-* A single threshold: a band between in_low and in_high gives fbctl an unknown clk
-* level, and 0 to x to 1 counts as two rising edges.
-.model to_logic adc_bridge in_low={0.5*vdig} in_high={0.5*vdig}
-.model to_analog dac_bridge out_low=0 out_high={vdig} t_rise=5n t_fall=5n
-* test_mode follows the digital supply up and stays high. rst_n is released after the ramp.
-vrst rstsrc 0 pwl(0 0 110u 0 110.005u {vdig})
-vtest testsrc 0 pwl(0 0 100u {vdig})
-* satdet's decisions reach fbctl as sat[3:0], the high bits of its input vector.
-atologic [sat_bl sat_bh sat_al sat_ah testsrc rstsrc clk] [sbl_d sbh_d sal_d sah_d test_d rst_d clk_d] to_logic
-actl [sbl_d sbh_d sal_d sah_d test_d rst_d clk_d] [recovering_d inject_d] fbctl_model
-atoanalog [recovering_d inject_d] [recovering injectsrc] to_analog
+* test_mode stays high, so once rst_n is released fbctl holds inject high from the first
+* rising clk edge (120 us) and no logic acts in the run. A source with fbctl's bridge
+* levels and 5 ns edge takes its place, because d_cosim and its bridges double the
+* timepoints of the run. satdet's decisions go nowhere but their load.
+vinject injectsrc 0 pwl(0 0 120.0035u 0 120.0085u {vdig})
 rinject injectsrc inject 1k
 
 * MEMS SOURCES
@@ -46,6 +43,7 @@ csat_bl sat_bl 0 2f
 .control
 save v(outp) v(outn) v(an) v(ap) v(bn) v(bp) v(vrefn) v(vrefp) v(vcm) v(inp) v(inn)
 tran 0.5u 150m 0 2u
+rusage all > rusage.txt
 set wr_singlescale
 set wr_vecnames
 wrdata powerup.txt outp outn an ap bn bp vrefn vrefp vcm inp inn

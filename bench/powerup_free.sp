@@ -2,6 +2,10 @@ Denmur power-up in normal mode with saturation recovery and no test_mode hold: s
 .include ../spice/afe.spice
 .include mems.inc
 
+* satdet's decisions are read right only with Gear integration (design note on the
+* saturation detector).
+.option method=gear
+
 * SUPPLIES AND REFERENCES
 vdda vdda 0 pwl(0 0 100u {vdd})
 vdig vdig 0 pwl(0 0 100u {vdig})
@@ -13,7 +17,12 @@ vclk clksrc 0 pulse(0 {vdd} 120u 5n 5n 31.245u 62.5u)
 rclk clksrc clk 1k
 
 * CONTROLLER
-.model fbctl_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/fbctl.vvp"]
+* Normal mode. The bench compiles fbctl with short PERSIST and HOLD into its run folder,
+* so that the entry, the return of both outputs and the exit fit in a few tens of ms.
+* The product's timing (PERSIST 400, HOLD 2048) is left to the model. Recovery is logic
+* acting, so fbctl stays in d_cosim. The first paced injection comes 761 cycles after
+* reset, not counting the recovery, past the end of the run.
+.model fbctl_model d_cosim simulation="ivlng" sim_args=["fbctl_powerup.vvp"]
 * A single threshold: a band between in_low and in_high gives fbctl an unknown clk
 * level, and 0 to x to 1 counts as two rising edges.
 .model to_logic adc_bridge in_low={0.5*vdig} in_high={0.5*vdig}
@@ -45,7 +54,16 @@ csat_bl sat_bl 0 2f
 
 .control
 save v(outp) v(outn) v(an) v(ap) v(bn) v(bp) v(vrefn) v(vrefp) v(vcm) v(inp) v(inn) v(recovering)
-tran 0.5u 250m 0 2u
+* PERSIST = 16 (1 ms) is long against the averaging pole of vb (0.56 ms). vb charges
+* from below vcm once the clock starts and sets the low decisions for a few cycles,
+* which must not start recovery.
+* HOLD = 256 (16 ms) is over five time constants of the output common mode as it
+* returns in test mode (2.8 ms at tt, from the trip level), so the outputs end near
+* their settled level. The gates are then still far from theirs, whose time constant in
+* test mode is about 32 ms.
+shell iverilog -g2012 -P fbctl_cosim.PERSIST=16 -P fbctl_cosim.HOLD=256 -o fbctl_powerup.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
+tran 0.5u 40m 0 2u
+rusage all > rusage.txt
 set wr_singlescale
 set wr_vecnames
 let recover = v(recovering)

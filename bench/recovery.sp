@@ -29,8 +29,8 @@ rclk clksrc clk 1k
 * Normal mode. The bench compiles fbctl with PERSIST = 8 and HOLD = 16 into its run
 * folder, so entry, every-cycle injection and exit fit in a few ms. The first paced
 * injection comes 761 cycles after reset, past the end of the run.
-* The run ends about 2 ms after the exit at tt, when vb stands within 1 mV of its
-* final level.
+* The run ends about 1.2 ms after the exit at tt, when vb stands at least 14 mV inside its
+* trip level and 7 mV short of its final level.
 .model fbctl_model d_cosim simulation="ivlng" sim_args=["fbctl_recovery.vvp"]
 * A single threshold: a band between in_low and in_high gives fbctl an unknown clk
 * level, and 0 to x to 1 counts as two rising edges.
@@ -82,10 +82,10 @@ xstart an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias recovery_start 
 save v(clk) v(xdut.phi) v(recovering) v(outp) v(outn) v(vba) v(vbb) v(vcm) v(vdda) v(sat_ah) v(sat_al) v(sat_bh) v(sat_bl)
 shell iverilog -g2012 -P fbctl_cosim.PERSIST=8 -P fbctl_cosim.HOLD=16 -o fbctl_recovery.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
 * ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
-* timepoints. At 3 satdet decides as it does at 1 in the recovery bench, and at 7 it
-* does not (design note on sign-off cost).
+* timepoints. vb crosses a trip level here, and 3 is the loosest setting at which satdet
+* decides as it does at 1 (design note on sign-off cost).
 set xtrtol=3
-tran 0.5u 4m 0 2u
+tran 0.5u 3m 0 5u
 let clock = v(clk)
 let phi = v(xdut.phi)
 let recover = v(recovering)

@@ -1,4 +1,4 @@
-Denmur satdet: trip levels, supply current, input capacitance and kickback of the saturation detector
+Denmur satdet: trip levels, decision sense, supply current, input capacitance and kickback of the saturation detector
 .include ../spice/clkgen.spice
 .include ../spice/satdet.spice
 
@@ -90,6 +90,7 @@ save v(vba) v(vbb) v(vcm) v(vdet) v(sat_ah) v(sat_al) v(sat_bh) v(sat_bl) v(qa) 
 let period = 62.5u
 let first = 20u
 let failed = 0
+let missed = 0
 
 * TRIP LEVELS
 * Each side follows one decision at a time, vba one way and vbb the other:
@@ -117,8 +118,19 @@ let level = 0*vector(2)
 
 let pair = 0
 let cycle = 0
-stop when time = 25u
-tran 1u 3m 0 10u
+* STOPS
+* Each stop is a window of 10 fs either side of its time, and the stop sets a
+* breakpoint at the window's end. A plain 'time =' stop once left the run 4 fs
+* past its time, after which every resume found the run over, so every resume
+* also checks where the run stopped.
+let tstop = 25u
+let early = tstop - 10f
+let late = tstop + 10f
+stop when time le $&late when time ge $&early
+* The run stops at its last reading. A search whose ramps all run to their
+* limit still ends it by 4.8 ms.
+tran 1u 6m 0 10u
+let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 let vdd = v(vdet)[length(time) - 1]
 let half = vdd/2
 
@@ -146,8 +158,11 @@ while pair lt 2
     let target = half + sign[1]*u[1]
     alter vtgb dc = $&target
     let tstop = first + (cycle + 1)*period + 5u
-    stop when time = $&tstop
+    let early = tstop - 10f
+    let late = tstop + 10f
+    stop when time le $&late when time ge $&early
     resume
+    let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 
     * LEVELS AND DECISIONS
     let n = length(time) - 1
@@ -243,39 +258,91 @@ let base = first + cycle*period
 alter vtga dc = $&half
 alter vtgb dc = $&half
 let tstop = base + period + 5u
-stop when time = $&tstop
+let early = tstop - 10f
+let late = tstop + 10f
+stop when time le $&late when time ge $&early
 resume
+let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 let target = half + 0.15
 alter vtga dc = $&target
 let target = half - 0.15
 alter vtgb dc = $&target
 let tstop = base + 2*period + 5u
-stop when time = $&tstop
+let early = tstop - 10f
+let late = tstop + 10f
+stop when time le $&late when time ge $&early
 resume
+let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 let target = half - 0.15
 alter vtga dc = $&target
 let target = half + 0.15
 alter vtgb dc = $&target
 let tstop = base + 3*period + 5u
-stop when time = $&tstop
+let early = tstop - 10f
+let late = tstop + 10f
+stop when time le $&late when time ge $&early
 resume
+let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 alter vtga dc = $&half
 alter vtgb dc = $&half
 let tstop = base + 3*period + 10u
-stop when time = $&tstop
+let early = tstop - 10f
+let late = tstop + 10f
+stop when time le $&late when time ge $&early
 resume
+let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 let target = half + 0.01
 alter vtga dc = $&target
 alter vtgb dc = $&target
 alter vcinon dc = 1
 let tstop = base + 3*period + period/2 + 10u
-stop when time = $&tstop
+let early = tstop - 10f
+let late = tstop + 10f
+stop when time le $&late when time ge $&early
 resume
+let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 alter vtga dc = $&half
 alter vtgb dc = $&half
 let tstop = base + 3*period + period/2 + 12u
-stop when time = $&tstop
+let early = tstop - 10f
+let late = tstop + 10f
+stop when time le $&late when time ge $&early
 resume
+let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
+
+* DECISION SENSE
+* Both nodes then stand 300 mV above vcm for three decisions and 300 mV below
+* it for three more, far outside every trip level, and the four flags are read
+* early in the ph1 after the third decision of each level.
+* flag index: ah, al, bh, bl above vcm, then the same below
+alter vcinon dc = 0
+let flags = 0*vector(8)
+let reached = 0*vector(2)
+let pass = 0
+while pass lt 2
+  let target = half + 0.3 - 0.6*pass
+  alter vtga dc = $&target
+  alter vtgb dc = $&target
+  let tread = base + (7 + 3*pass)*period + 5u
+  let early = tread - 10f
+  let late = tread + 10f
+  stop when time le $&late when time ge $&early
+  resume
+  let missed = missed + (abs(time[length(time) - 1] - tread) gt 1n)
+  let n = length(time) - 1
+  if abs(time[n] - tread) lt 1n
+    let reached[$&pass] = 1
+    let cell = 4*pass
+    let flags[$&cell] = v(sat_ah)[n]
+    let cell = cell + 1
+    let flags[$&cell] = v(sat_al)[n]
+    let cell = cell + 1
+    let flags[$&cell] = v(sat_bh)[n]
+    let cell = cell + 1
+    let flags[$&cell] = v(sat_bl)[n]
+  end
+  let pass = pass + 1
+end
 
 * METER READINGS
 * windows: the cycles at 0, +150 and -150 mV on vba, the decisions of those
@@ -318,16 +385,53 @@ while j lt 18
   let j = j + 1
 end
 
+* SENSE FIGURES
+* A high decision must be set above vcm and clear below it, and a low decision
+* the other way round. A flag that is not within a tenth of the supply of its
+* rail counts as wrong, and so does a flag that the run never reached.
+let expect = 0*vector(8)
+let expect[0] = 1
+let expect[2] = 1
+let expect[5] = 1
+let expect[7] = 1
+let wrong_decisions = 0
+let j = 0
+while j lt 8
+  let pass = floor(j/4)
+  let right = reached[pass]*(expect[j]*(flags[j] gt 0.9*vdd) + (1 - expect[j])*(flags[j] lt 0.1*vdd))
+  if right lt 1
+    let wrong_decisions = wrong_decisions + 1
+  end
+  let j = j + 1
+end
+let sense_ah_above_v = flags[0]
+let sense_al_above_v = flags[1]
+let sense_bh_above_v = flags[2]
+let sense_bl_above_v = flags[3]
+let sense_ah_below_v = flags[4]
+let sense_al_below_v = flags[5]
+let sense_bh_below_v = flags[6]
+let sense_bl_below_v = flags[7]
+echo "sense_ah_above_v = $&sense_ah_above_v"
+echo "sense_al_above_v = $&sense_al_above_v"
+echo "sense_bh_above_v = $&sense_bh_above_v"
+echo "sense_bl_above_v = $&sense_bl_above_v"
+echo "sense_ah_below_v = $&sense_ah_below_v"
+echo "sense_al_below_v = $&sense_al_below_v"
+echo "sense_bh_below_v = $&sense_bh_below_v"
+echo "sense_bl_below_v = $&sense_bl_below_v"
+echo "wrong_decisions = $&wrong_decisions"
+
 * FIGURES
 * Trip levels are signed as vb - vcm in mV and named by the direction in which
 * vb moved. The first ramp of a side moves out through its trip, up for a high
 * decision and down for a low one. Positive charge leaves a node for the
 * detector.
-if vecmin(found) lt 1
-  echo ERROR: a trip-level ramp ended without a crossing, found $&found
+if failed + missed
+  echo ERROR: the run ended before the last meter reading or passed a stop, missed $&missed
 else
-  if failed
-    echo ERROR: the run ended before the last meter reading
+  if vecmin(found) lt 1
+    echo no trip level printed: a ramp ended without a crossing, found $&found
   else
     let trip_ah_up_mv = 1000*reading[0]
     let trip_ah_down_mv = 1000*reading[1]

@@ -49,10 +49,12 @@ xoffset outp outn vcm output_offset offset=0.1
 .control
 save v(outp) v(outn)
 * ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
-* timepoints. At 3 satdet decides as it does at 1 in the recovery bench, and at 7 it
-* does not (design note on sign-off cost).
-set xtrtol=3
-tran 0.5u 8m 0 2u
+* timepoints. xtrtol restores 7. At 7 satdet set decisions with vb up to 28 mV short of
+* its trip level in the recovery bench, and here vb stays over 100 mV from every trip
+* (design note on sign-off cost).
+set xtrtol=7
+* The fit takes 0.25 to 6.5 ms, so the run ends just past it.
+tran 0.5u 6.6m 0 2u
 let vod = v(outp) - v(outn)
 set wr_singlescale
 set wr_vecnames

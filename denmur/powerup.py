@@ -80,32 +80,43 @@ def measure(folder):
     return figures(read_table(Path(folder) / "powerup.txt", COLUMNS))
 
 
-def free_figures(table):
-    """Power-up in normal mode with recovery: when recovery runs and when the outputs stay in the window.
+def free_figures(table, span=FINAL_SPAN):
+    """Power-up in normal mode with recovery: when recovery runs, when the outputs stay in the window, and the end state.
 
     Normal-mode injection moves the gates by about a thousandth of their error each
-    second, so they are not judged settled here, only read at the end.
+    second, so they are not judged settled here, only read at the end. The end state
+    counts only once recovery is over, so the exit must come before the last span.
     """
     time = table["time"]
     # recovering comes through a dac_bridge at the digital supply, which reaches 1.62 V at least.
     high = table["recover"] > 0.8
-    if not high.any():
-        raise MeasurementError("fbctl never enters recovery")
+    if high[0]:
+        raise MeasurementError("fbctl is recovering at the start of the run, before its reset")
     rises = np.flatnonzero(~high[:-1] & high[1:]) + 1
     falls = np.flatnonzero(high[:-1] & ~high[1:]) + 1
+    if len(rises) == 0:
+        raise MeasurementError("fbctl never enters recovery")
+    if high[-1]:
+        raise MeasurementError("fbctl is still recovering at the end of the run")
+    if time[falls[-1]] > time[-1] - span:
+        raise MeasurementError(f"recovery ends in the last {span * 1e3:g} ms of the run, which leaves no end state")
+
     vcm = table["vcm"]
     excursion = np.maximum(np.abs(table["outp"] - vcm), np.abs(table["outn"] - vcm))
     result = {
-        "recovery_entries": len(rises) + int(high[0]),
-        "recovery_start_ms": float(time[rises[0]] if len(rises) else time[0]) * 1e3,
-        "recovery_end_ms": float(time[falls[-1]]) * 1e3 if len(falls) and not high[-1] else float(time[-1]) * 1e3,
-        "output_settle_ms": settle_time(time, excursion, OUTPUT_WINDOW, "an output") * 1e3,
-        "vod_end_mv": final_mean(time, table["outp"] - table["outn"]) * 1e3,
-        "vocm_end_mv": final_mean(time, (table["outp"] + table["outn"]) / 2 - vcm) * 1e3,
-        "pin_end_mv": final_mean(time, (table["inp"] + table["inn"]) / 2 - vcm) * 1e3,
+        "recovery_entries": len(rises),
+        "recovery_start_ms": float(time[rises[0]]) * 1e3,
+        "recovery_end_ms": float(time[falls[-1]]) * 1e3,
+        "output_settle_ms": settle_time(time, excursion, OUTPUT_WINDOW, "an output", span) * 1e3,
+        "outp_end_mv": final_mean(time, table["outp"] - vcm, span) * 1e3,
+        "outn_end_mv": final_mean(time, table["outn"] - vcm, span) * 1e3,
+        "vod_end_mv": final_mean(time, table["outp"] - table["outn"], span) * 1e3,
+        "vocm_end_mv": final_mean(time, (table["outp"] + table["outn"]) / 2 - vcm, span) * 1e3,
+        "pin_end_mv": final_mean(time, (table["inp"] + table["inn"]) / 2 - vcm, span) * 1e3,
     }
     for gate, reference in GATES.items():
-        result[f"{gate}_end_from_ref_mv"] = (final_mean(time, table[gate]) - final_mean(time, table[reference])) * 1e3
+        level = final_mean(time, table[gate] - table[reference], span)
+        result[f"{gate}_end_from_ref_mv"] = level * 1e3
     return result
 
 
@@ -113,15 +124,16 @@ def measure_free(folder):
     return free_figures(read_table(Path(folder) / "powerup.txt", COLUMNS + ["recover"]))
 
 
-def plot(folder, path, caption, points=3000):
+def plot(folder, path, caption, recovery=False, points=3000):
     import matplotlib
 
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    table = read_table(Path(folder) / "powerup.txt", COLUMNS)
+    columns = COLUMNS + ["recover"] if recovery else COLUMNS
+    table = read_table(Path(folder) / "powerup.txt", columns)
     grid = np.linspace(table["time"][0], table["time"][-1], points)
-    trace = {name: np.interp(grid, table["time"], table[name]) for name in COLUMNS[1:]}
+    trace = {name: np.interp(grid, table["time"], table[name]) for name in columns[1:]}
     milliseconds = grid * 1e3
 
     figure, (gates, outputs) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
@@ -134,6 +146,10 @@ def plot(folder, path, caption, points=3000):
     gates.grid(True, color="0.85")
 
     outputs.fill_between(milliseconds, trace["vcm"] - OUTPUT_WINDOW, trace["vcm"] + OUTPUT_WINDOW, color="0.9")
+    if recovery:
+        for axis in (gates, outputs):
+            axis.fill_between(milliseconds, 0, 1, where=trace["recover"] > 0.8, transform=axis.get_xaxis_transform(),
+                              color="tab:orange", alpha=0.12, linewidth=0, label="recovering" if axis is outputs else None)
     outputs.plot(milliseconds, trace["outp"], label="outp")
     outputs.plot(milliseconds, trace["outn"], "--", label="outn")
     outputs.plot(milliseconds, (trace["inp"] + trace["inn"]) / 2, label="pins")
@@ -155,7 +171,8 @@ if __name__ == "__main__":
             sys.exit("usage: python3 -m denmur.powerup plot RUN_FOLDER PNG CORNER")
         folder, path, corner = sys.argv[2:]
         bench = Path(folder).parent.name
-        plot(folder, path, f"Extracted OTA and CMFB, others schematic, {corner}. signoff sim bench/powerup.toml {bench} --corner {corner}")
+        plot(folder, path, f"Extracted OTA and CMFB, others schematic, {corner}. signoff sim bench/powerup.toml {bench} --corner {corner}",
+             recovery=bench == "powerup_free")
     elif sys.argv[1:2] == ["free"]:
         main(measure_free)
     else:

@@ -160,10 +160,10 @@ def test_missing_file_fails(tmp_path):
 
 
 # NORMAL-MODE POWER-UP WITH RECOVERY
-from denmur.powerup import free_figures  # noqa: E402
+from denmur.powerup import free_figures, measure_free  # noqa: E402
 
 
-def free_run(recover_from=0.025, recover_to=0.18, stop=0.25, step=10e-6):
+def free_run(recover_from=0.002, recover_to=0.02, stop=0.04, step=10e-6):
     table = power_up(stop=stop, step=step)
     time = table["time"]
     table["recover"] = np.where((time >= recover_from) & (time < recover_to), 1.8, 0.0)
@@ -173,18 +173,85 @@ def free_run(recover_from=0.025, recover_to=0.18, stop=0.25, step=10e-6):
 def test_free_run_figures():
     result = free_figures(free_run())
     assert result["recovery_entries"] == 1
-    assert result["recovery_start_ms"] == pytest.approx(25, abs=0.02)
-    assert result["recovery_end_ms"] == pytest.approx(180, abs=0.02)
+    assert result["recovery_start_ms"] == pytest.approx(2, abs=0.02)
+    assert result["recovery_end_ms"] == pytest.approx(20, abs=0.02)
     # The outputs fall as 0.5 exp(-t / 10 ms) plus 2 mV, inside 150 mV after 10 ln(0.5 / 0.148) ms.
     assert result["output_settle_ms"] == pytest.approx(10 * math.log(0.5 / 0.148), abs=0.05)
     assert result["vod_end_mv"] == pytest.approx(4, abs=0.01)
+    assert result["pin_end_mv"] == pytest.approx(-300, rel=1e-3)
 
 
-def test_free_run_still_recovering_at_the_end():
-    result = free_figures(free_run(recover_to=1.0))
-    assert result["recovery_end_ms"] == pytest.approx(250, abs=0.02)
+def test_free_run_end_state():
+    # Over 35 to 40 ms, 0.5 exp(-t / 10 ms) averages 10 ms (exp(-3.5) - exp(-4)) / 5 ms.
+    tail = 1e3 * 0.5 * 2 * (math.exp(-3.5) - math.exp(-4))
+    result = free_figures(free_run())
+    assert result["outp_end_mv"] == pytest.approx(tail + 2, rel=1e-3)
+    assert result["outn_end_mv"] == pytest.approx(tail - 2, rel=1e-3)
+    assert result["vocm_end_mv"] == pytest.approx(tail, rel=1e-3)
+    # Gates 0.3 exp(-t / 20 ms) below their references, averaged the same way
+    gate = -1e3 * 0.3 * 4 * (math.exp(-35 / 20) - math.exp(-2))
+    for name in ("an", "ap", "bn", "bp"):
+        assert result[f"{name}_end_from_ref_mv"] == pytest.approx(gate, rel=1e-3)
+
+
+def test_free_run_gate_against_a_moving_reference():
+    table = free_run()
+    table["vrefp"] = table["vrefp"] + 0.05
+    result = free_figures(table)
+    assert result["ap_end_from_ref_mv"] == pytest.approx(result["an_end_from_ref_mv"] - 50, abs=1e-6)
+
+
+def test_free_run_counts_every_entry():
+    table = free_run()
+    time = table["time"]
+    table["recover"][(time >= 0.025) & (time < 0.03)] = 1.8
+    result = free_figures(table)
+    assert result["recovery_entries"] == 2
+    assert result["recovery_start_ms"] == pytest.approx(2, abs=0.02)
+    assert result["recovery_end_ms"] == pytest.approx(30, abs=0.02)
+
+
+def test_free_run_still_recovering_at_the_end_fails():
+    with pytest.raises(MeasurementError, match="still recovering"):
+        free_figures(free_run(recover_to=1.0))
+
+
+def test_free_run_exit_in_the_last_span_fails():
+    with pytest.raises(MeasurementError, match="recovery ends in the last"):
+        free_figures(free_run(recover_to=0.037))
+
+
+def test_free_run_recovering_from_the_start_fails():
+    with pytest.raises(MeasurementError, match="start of the run"):
+        free_figures(free_run(recover_from=0.0))
 
 
 def test_free_run_without_recovery_fails():
     with pytest.raises(MeasurementError, match="never enters"):
         free_figures(free_run(recover_from=1.0))
+
+
+def test_free_run_output_ending_outside_fails():
+    table = free_run()
+    table["outp"] = table["outp"] + 0.2
+    with pytest.raises(MeasurementError, match="an output is still outside"):
+        free_figures(table)
+
+
+def test_free_run_short_run_fails():
+    with pytest.raises(MeasurementError, match="too short"):
+        free_figures(free_run(recover_from=0.001, recover_to=0.003, stop=0.019))
+
+
+def test_free_whole_file(tmp_path):
+    table = free_run()
+    names = COLUMNS + ["recover"]
+    np.savetxt(tmp_path / "powerup.txt", np.column_stack([table[name] for name in names]), header=" ".join(names),
+               comments="")
+    assert measure_free(tmp_path)["recovery_end_ms"] == pytest.approx(20, abs=0.02)
+
+
+def test_free_file_without_recovering_fails(tmp_path):
+    write(tmp_path, free_run())
+    with pytest.raises(MeasurementError, match="no column recover"):
+        measure_free(tmp_path)

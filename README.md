@@ -112,7 +112,7 @@ signoff/pending, which CI prints.
 | clk | in | 16 kHz sampling clock |
 | inject | in | from fbctl |
 | vba, vbb | out | averaged feedback nodes |
-| sat_ah, sat_al, sat_bh, sat_bl | out | satdet decisions (vba high, vba low, vbb high, vbb low), vdda logic, to fbctl's sat[3:0] |
+| sat_ah, sat_al, sat_bh, sat_bl | out | satdet decisions (vba high, vba low, vbb high, vbb low), vdda logic, to fbctl's sat[3:0], read at the rising edge of clk. Transient runs at the default reltol show a false 15 ns flip at the start of ph2, a simulation artifact (doc/satdet.md) |
 | vdda, vssa | supply | analog supply, 1.62 to 1.98 V, and ground |
 | rst_n, test_mode | in | fbctl inputs, digital supply |
 | recovering | out | fbctl output, high while it runs its saturation recovery, digital supply |
@@ -145,12 +145,14 @@ many periods of a tone near a multiple of fb. The design note on injection pacin
 satdet decides in every ph2 whether vba or vbb stands more than its trip level above or below vcm,
 and holds the four decisions through the rising edge of clk, where fbctl samples them as sat[3:0].
 fbctl counts each decision on its own and enters recovery once one has been set in 400 consecutive
-cycles (PERSIST, 25 ms). It then injects on every cycle, as in test mode, while any decision is set
-and for 2048 cycles (HOLD, 128 ms) after all have cleared, and returns to its pacing with the state
-it left. recovering is high for that whole time. Loud audio cannot trip it, because the averaging
-passes a tone of 20 Hz or more to vb for less than half its period, and a clipped tone sets the high
-and the low decision of one vb in turn, which are counted apart. test_mode and rst_n override
-recovery. The bias starts from any state: a weak pull-up that only conducts while the core is dead
+cycles (PERSIST, 25 ms). It then injects on every cycle, as in test mode, until 2048 cycles (HOLD,
+128 ms) have passed since a decision was last held for PERSIST cycles, and returns to its pacing with
+the state it left. recovering is high for that whole time. Recovery thus ends on the same DC test
+that starts it. While it runs, the returning Cc let vb follow a loud tone, which sets a decision in
+part of every period, and that alone neither starts nor extends it. Loud audio cannot trip it either,
+because the averaging passes a tone of 20 Hz or more to vb for less than half its period, and a
+clipped tone sets the high and the low decision of one vb in turn, which are counted apart.
+test_mode and rst_n override recovery. The bias starts from any state: a weak pull-up that only conducts while the core is dead
 turns its start-up device on, and a copy of the core current turns it off (doc/bias-startup.md).
 
 ## Building and testing

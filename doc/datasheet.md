@@ -21,7 +21,7 @@ nodes lets fbctl do the same on its own when a charge error or a supply event cl
 | vcm | in | output common-mode reference, vdda/2 |
 | clk | in | 16 kHz sampling clock, rail to rail |
 | vba, vbb | out | averaged feedback nodes, read by satdet |
-| sat_ah, sat_al, sat_bh, sat_bl | out | satdet decisions vba high, vba low, vbb high, vbb low, vdda logic, held from ph2 through the rising edge of clk |
+| sat_ah, sat_al, sat_bh, sat_bl | out | satdet decisions vba high, vba low, vbb high, vbb low, vdda logic, held from the end of the ph2 decision through the rising edge of clk, where fbctl samples them. A transient run at the default reltol of 1e-3 shows a false flip of about 15 ns at the start of ph2 that is gone at 1e-4, a simulation artifact that no sampled decision sees |
 | vdda, vssa | supply | analog supply and ground |
 | rst_n | in | fbctl reset, active low, digital supply |
 | test_mode | in | fbctl injects on every cycle while high, digital supply |
@@ -183,7 +183,9 @@ modulator's change of error, inject on every test-mode cycle, the edge on
 which inject moves, and the test-mode decay of the model's offset. For the recovery it checks entry
 after exactly PERSIST consecutive decisions and none after PERSIST - 1, none on the high and low
 decisions of one vb set in turn, each decision entering on its own, injection on every recovering
-cycle, the exit HOLD cycles after the last decision clears and a decision that returns during HOLD,
+cycle, the exit HOLD cycles after the last decision held for PERSIST cycles, a held decision that
+returns during HOLD and reloads it, short runs during recovery (one decision, the high and low of one
+vb in turn, all four at once, and a clipped tone on the product's timing) that do not extend it,
 test_mode and reset during recovery, and the injections after a recovery against an instance that
 never entered one, on short settings and on the product's. Its reset test checks inject and
 recovering on both clock edges for known levels after reset in either mode. flow/run takes fbctl
@@ -198,10 +200,13 @@ the slow corner and 0.16 ns at the fast one with a 5% derate.
 satdet compares vba and vbb, the averaged copies of outn and outp, with vcm plus and minus a trip
 level of 0.097 vdda in every ph2, four decisions in all, and holds them through the rising edge of
 clk. fbctl samples them there as sat[3:0] and counts each one on its own. Once one decision has
-been set in PERSIST consecutive cycles, fbctl injects on every cycle while any decision is set and
-for HOLD cycles after all have cleared, then returns to its pacing with the count, modulator and
-modulation it held. recovering is high for that whole time, so the host can mark the audio, and
-test_mode and rst_n override it.
+been set in PERSIST consecutive cycles, fbctl injects on every cycle until HOLD cycles have passed
+since a decision was last held for PERSIST cycles, then returns to its pacing with the count,
+modulator and modulation it held. recovering is high for that whole time, so the host can mark the
+audio, and test_mode and rst_n override it. The exit is the same DC test as the entry, because
+during recovery the returning Cc let vb follow the output with a gain of about 0.6 at 200 Hz, and a
+tone at the clip level sets a decision in part of every period. Reloading HOLD on any set decision
+would keep the front end recovering, with its corner near 25 Hz, for as long as such a tone plays.
 
 | Parameter | Value | Reason |
 |---|---|---|

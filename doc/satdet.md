@@ -32,27 +32,28 @@ The block adds one inverter input to each of ph1, ph1b and ph2b and two gates of
 
 ## Figures at the corners
 
-From `signoff sim signoff/denmur.toml satdet --corner tt,ss_cold,ff_hot --samples 0`, schematic of satdet and clkgen. Trip levels are vb - vcm in mV. The up and down readings of one decision are the first levels at which it set and cleared on ramps of 1 mV a cycle, and the trip lies between them.
+From `signoff sim signoff/denmur.toml satdet --corner tt,ss_cold,ff_hot -j 2`, schematic of satdet and clkgen, the nominal run of each corner. Trip levels are vb - vcm in mV. The up and down readings of one decision are the first levels at which it set and cleared on ramps of 1 mV a cycle, and the trip lies between them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip_ah_up_mv | 174.29 | 157.62 | 190.13 |
-| trip_ah_down_mv | 173.29 | 156.62 | 189.13 |
-| trip_al_down_mv | -176.73 | -160.28 | -192.97 |
-| trip_al_up_mv | -175.73 | -159.28 | -191.96 |
-| trip_bh_up_mv | 174.29 | 157.62 | 190.13 |
-| trip_bh_down_mv | 173.29 | 156.62 | 189.13 |
-| trip_bl_down_mv | -176.73 | -160.28 | -192.97 |
-| trip_bl_up_mv | -174.73 | -159.28 | -191.96 |
-| trip_min_mv | 173.29 | 156.62 | 189.13 |
-| trip_max_mv | 176.73 | 160.28 | 192.97 |
-| detector_nw | 14.9 | 10.9 | 18.4 |
-| detector_na | 8.28 | 6.73 | 9.27 |
-| input_ff | 11.3 | 11.7 | 11.5 |
-| kickback_fc | 0.0009 | 0.007 | 0.0013 |
+| trip_ah_up_mv | 174.37 | 158.23 | 190.71 |
+| trip_ah_down_mv | 173.37 | 157.22 | 189.70 |
+| trip_al_down_mv | -176.83 | -160.23 | -193.22 |
+| trip_al_up_mv | -175.83 | -158.22 | -192.22 |
+| trip_bh_up_mv | 174.37 | 158.23 | 190.71 |
+| trip_bh_down_mv | 173.37 | 157.22 | 189.70 |
+| trip_bl_down_mv | -175.83 | -160.23 | -193.22 |
+| trip_bl_up_mv | -174.82 | -159.22 | -192.22 |
+| trip_min_mv | 173.37 | 157.22 | 189.70 |
+| trip_max_mv | 176.83 | 160.23 | 193.22 |
+| wrong_decisions | 0 | 0 | 0 |
+| detector_nw | 16.5 | 10.9 | 16.4 |
+| detector_na | 9.17 | 6.73 | 8.27 |
+| input_ff | 11.4 | 11.8 | 11.5 |
+| kickback_fc | 0.0009 | 0.0025 | 0.0019 |
 | kickback_decision_fc | 0.008 | 0.006 | 0.009 |
 
-The window of the rows is 125 to 225 mV. The trip level is 0.097 vdda at every corner, so the margin is 31.6 mV at ss_cold (1.62 V) and 32.0 mV at ff_hot (1.98 V). The low decisions trip 2 to 3 mV further from vcm than the high ones.
+The window of the rows is 125 to 225 mV. The trip level is 0.097 vdda at every corner, so the margin is 32.2 mV at ss_cold (1.62 V) and 31.8 mV at ff_hot (1.98 V). The low decisions trip 1 to 3 mV further from vcm than the high ones. detector_na includes the false flips described under Flags at the start of ph2.
 
 ## Mismatch
 
@@ -69,27 +70,43 @@ The spread comes from the input pairs, whose 0.5 um2 gives about 10 mV of offset
 
 ## Load on the averaged nodes
 
-Each averaged node carries 11.3 fF of detector input (11.3 to 11.7 fF over the corners), the same in ph1 and ph2 to within 0.1 fF. That adds 2.8 % to Cavg, which moves the averaging pole by the same fraction. The charge that a node gives to the detector over a whole cycle, and over a decision alone, stays under 0.01 fC at vcm and at 150 mV either side of it. A plain input pair of the same size presents under 2 fF in reset, but in the first version of this bench it took about 4.4 fC from each node at every decision and returned it at reset. With Cs sharing in ph2, that would leave vb about 11 mV from its output in ph1, where Cc samples it. We prefer the steady capacitance.
+Each averaged node carries 11.4 fF of detector input (11.4 to 11.8 fF over the corners), the same in ph1 and ph2 to within 0.1 fF. That adds 2.8 % to Cavg, which moves the averaging pole by the same fraction. The charge that a node gives to the detector over a whole cycle, and over a decision alone, stays under 0.01 fC at vcm and at 150 mV either side of it. A plain input pair of the same size presents under 2 fF in reset, but in the first version of this bench it took about 4.4 fC from each node at every decision and returned it at reset. With Cs sharing in ph2, that would leave vb about 11 mV from its output in ph1, where Cc samples it. We prefer the steady capacitance.
 
 ## Power
 
-The detector draws 8.3 nA from vdda at tt (14.9 nW) with the clocks running and all decisions clear, against 50 nW in the power budget. Nearly all of it is the CV2 of the eval and hold lines, the two Ct plates and the comparator nodes.
+The detector draws 7.4 nA from vdda at tt (13.3 nW) with the clocks running and all decisions clear, against 50 nW in the power budget. That figure comes from the 10-cycle copy of the bench at reltol 1e-4 described under Flags at the start of ph2. The bench itself reads 9.17 nA at tt, because false flips of the latches add their charge. Nearly all of it is the CV2 of the eval and hold lines, the two Ct plates and the comparator nodes.
 
 ## Bench
 
 bench/satdet.sp feeds a real clkgen instance with the 16 kHz clock through 1 kohm and 5 ns edges, ties inject low through 1 kohm, and loads the phases with the saf and cmfb switch gates. vcm is vdd/2 through 10 kohm. Each averaged node is a 400 fF MIM that a bench transmission gate refreshes from a target source in ph1. The node floats through every decision, so kickback lands on a node like Cavg.
 
-The control section moves the targets between cycles. vba and vbb each follow one decision at a time in opposite directions, first ah and bl, then al and bh. For each, nine decisions of a binary search narrow the trip to under 1 mV between 50 and 400 mV. A ramp of 1 mV a cycle then starts 2 mV inside and climbs until the decision sets, and a second ramp starts 2 mV outside that level and falls until it clears. Each reading is the node's own level 30 ns after the clock falls, after the refresh gate has opened and before the comparators start. A ramp that ends without a crossing prints an error line, which voids the run. Four more cycles read the charges at vcm and at 150 mV either side, the input capacitance from 10 mV steps in both phases, and the supply current in the cycle at vcm. Capacitor meters integrate the charges inside the simulation.
+The control section moves the targets between cycles. vba and vbb each follow one decision at a time in opposite directions, first ah and bl, then al and bh. For each, nine decisions of a binary search narrow the trip to under 1 mV between 50 and 400 mV. A ramp of 1 mV a cycle then starts 2 mV inside and climbs until the decision sets, and a second ramp starts 2 mV outside that level and falls until it clears. Each reading is the node's own level 30 ns after the clock falls, after the refresh gate has opened and before the comparators start. Four more cycles read the charges at vcm and at 150 mV either side, the input capacitance from 10 mV steps in both phases, and the supply current in the cycle at vcm. Capacitor meters integrate the charges inside the simulation.
 
-The run uses Gear integration with chgtol at 1 fC, and takes 37 s on one thread at tt. Near a trip the same level can give either decision, within about 0.5 mV.
+The last six decisions of the run check the sense of every comparator. Both nodes stand 300 mV above vcm for three decisions and then 300 mV below it for three more, and the four flags are read 5 us into the ph1 after the third decision of each level. A high decision must be set above vcm and clear below it, and a low decision the other way round. wrong_decisions counts the flags that are not within a tenth of the supply of the rail they must be at, and a flag that was not read at its own time counts as wrong. The eight flags are printed as well (sense_ah_above_v to sense_bl_below_v).
+
+A ramp that ends without a crossing prints a line in place of the trip, load and power figures, so the trip rows are not measured and fail, while the sense figures are still printed. The control section pauses the run at each reading with a stop window of 10 fs either side of its time and checks, after every resume, that the run stands within 1 ns of that time. A run that passed a stop, or ended before the last meter reading, prints an error line, which voids it.
+
+The run uses Gear integration with chgtol at 1 fC. At tt it accepts about 17,400 timepoints in 101,000 iterations, and the sense cycles take 2,400 of those timepoints. Near a trip the same level can give either decision, within about 0.5 mV, so a reading can move by one step of its ramp between runs that differ only in their timepoints.
 
 ## Simulating the decisions elsewhere
 
 Any bench that reads the flags must integrate by Gear. In runs of this bench at fixed levels (tt, schematic), the default trapezoidal rule and chgtol read sat_ah and sat_bh set in every cycle with vb at vcm. Gear at the default chgtol decided correctly 20 mV from a trip but not always 10 mV from it, and Gear with chgtol at 1 fC resolved 1 mV.
 
-## Planted fault
+## Flags at the start of ph2
 
-tests/faults/satdet_reference_units.patch gives the capacitor from refh to vssa four units instead of nine, a slip in the multiplier. refh then steps by about vdda/5, both high decisions trip far outside the window, and satdet_trip_max misses. A first fault that swapped the inputs of the sat_al comparator was caught only by a voided run (its inward ramp never cleared), so it was replaced by one that the bench measures.
+In transient runs at the default reltol of 1e-3, a flag that is clear often rises for about 15 ns at the start of ph2 with vb at vcm, and falls again when the comparator resolves. This is a simulation artifact and not a decision of the circuit. About 52 ns after the clock falls, while hold is still high, eval is low and both latch inputs are at 0, the latch changes state within one time step (2.6 ns in this bench, 1.1 ns in the capture bench). The pulse ends when eval rises and the comparator drives clear.
+
+- In a 10-cycle copy of this bench with both nodes at vcm (tt, schematic), sat_ah and sat_bh pulsed in every cycle, and sat_al and sat_bl in the first. At reltol 1e-4, or with the step held to 0.5 ns, no flag pulsed.
+- In a 0.75 ms copy of the capture run (tt, schematic satdet), sat_ah pulsed in 5 of 12 cycles and sat_bh in 8 at the default reltol, and neither pulsed at reltol 1e-4.
+- The losing x falls no lower than 1.69 V at vcm and the set gate output stays under 10 mV, so no dip of the comparator reaches the latch.
+
+fbctl samples the flags at the rising clock edge, 31 us later, so no decision that the controller sees moves. The supply charge does, because each false flip and its clearing charge the latch nodes and the output load. In the 10-cycle copy, with two flags pulsing in each cycle, the detector drew 8.3 nA at the default reltol and 7.4 nA at reltol 1e-4, and detector_na carries the same error.
+
+## Planted faults
+
+tests/faults/satdet_reference_units.patch gives the capacitor from refh to vssa four units instead of nine, a slip in the multiplier. refh then steps by about vdda/5, both high decisions trip far outside the window, and satdet_trip_max misses.
+
+tests/faults/satdet_swapped_inputs.patch puts vba on the positive input of the sat_al comparator and refl on the negative one, the order of a high decision. In `signoff sim signoff/denmur.toml satdet --corner tt --samples 0` on a patched copy (schematic), sat_al read set above vcm and clear below it, wrong_decisions was 2 and satdet_sense missed. Its search ran to the top of the range without a crossing, so the trip rows were not measured.
 
 ## Open points
 
