@@ -57,11 +57,16 @@ save v(outp) v(outn) v(an) v(ap) v(bn) v(bp) v(vrefn) v(vrefp) v(vcm) v(inp) v(i
 * PERSIST = 16 (1 ms) is long against the averaging pole of vb (0.56 ms). vb charges
 * from below vcm once the clock starts and sets the low decisions for a few cycles,
 * which must not start recovery.
-* HOLD = 256 (16 ms) is over five time constants of the output common mode as it
-* returns in test mode (2.8 ms at tt, from the trip level), so the outputs end near
-* their settled level. The gates are then still far from theirs, whose time constant in
-* test mode is about 32 ms.
+* HOLD = 256 (16 ms) is long against the return of the outputs. Injection in every
+* cycle pulls vb toward vcm, so the decisions clear 1 to 4 ms after the entry with the
+* outputs still well outside, and HOLD counts from there. The outputs then return with
+* a common-mode time constant of about 3 ms and end near their settled level. The gates
+* are still far from theirs, whose time constant in test mode is 20 to 30 ms.
 shell iverilog -g2012 -P fbctl_cosim.PERSIST=16 -P fbctl_cosim.HOLD=256 -o fbctl_powerup.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
+* ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
+* timepoints. vb crosses a trip level here, and 3 is the loosest setting at which satdet
+* decides as it does at 1 (design note on sign-off cost).
+set xtrtol=3
 tran 0.5u 40m 0 2u
 rusage all > rusage.txt
 set wr_singlescale

@@ -54,6 +54,17 @@ def settle_time(time, error, band, name, span=FINAL_SPAN):
     return float(time[last] + share * (time[last + 1] - time[last]))
 
 
+def output_excursion(table, span=FINAL_SPAN):
+    """Larger distance of outp and outn from vcm's level over the last span.
+
+    vcm reaches the front end through 10 kohm, and the switches kick it by up to 0.3 V
+    for under a nanosecond at each clk edge. The window is taken about its level, so
+    that those kicks are not read as excursions of the outputs.
+    """
+    level = final_mean(table["time"], table["vcm"], span)
+    return np.maximum(np.abs(table["outp"] - level), np.abs(table["outn"] - level))
+
+
 def figures(table):
     time = table["time"]
     result = {}
@@ -68,8 +79,7 @@ def figures(table):
 
     # Both outputs inside the window around vcm
     vcm = table["vcm"]
-    excursion = np.maximum(np.abs(table["outp"] - vcm), np.abs(table["outn"] - vcm))
-    result["output_settle_ms"] = settle_time(time, excursion, OUTPUT_WINDOW, "an output") * 1e3
+    result["output_settle_ms"] = settle_time(time, output_excursion(table), OUTPUT_WINDOW, "an output") * 1e3
     result["vod_end_mv"] = final_mean(time, table["outp"] - table["outn"]) * 1e3
     result["vocm_end_mv"] = final_mean(time, (table["outp"] + table["outn"]) / 2 - vcm) * 1e3
     result["pin_end_mv"] = final_mean(time, (table["inp"] + table["inn"]) / 2 - vcm) * 1e3
@@ -102,7 +112,7 @@ def free_figures(table, span=FINAL_SPAN):
         raise MeasurementError(f"recovery ends in the last {span * 1e3:g} ms of the run, which leaves no end state")
 
     vcm = table["vcm"]
-    excursion = np.maximum(np.abs(table["outp"] - vcm), np.abs(table["outn"] - vcm))
+    excursion = output_excursion(table, span)
     result = {
         "recovery_entries": len(rises),
         "recovery_start_ms": float(time[rises[0]]) * 1e3,
@@ -132,9 +142,15 @@ def plot(folder, path, caption, recovery=False, points=3000):
 
     columns = COLUMNS + ["recover"] if recovery else COLUMNS
     table = read_table(Path(folder) / "powerup.txt", columns)
-    grid = np.linspace(table["time"][0], table["time"][-1], points)
-    trace = {name: np.interp(grid, table["time"], table[name]) for name in columns[1:]}
-    milliseconds = grid * 1e3
+    # Mean of each trace over each bin, so that the switching kicks on vcm and the outputs
+    # do not land on the plot by chance
+    time = table["time"]
+    edges = np.linspace(time[0], time[-1], points + 1)
+    trace = {}
+    for name in columns[1:]:
+        area = np.concatenate([[0.0], np.cumsum((table[name][1:] + table[name][:-1]) * np.diff(time) / 2)])
+        trace[name] = np.diff(np.interp(edges, time, area)) / np.diff(edges)
+    milliseconds = (edges[1:] + edges[:-1]) / 2 * 1e3
 
     figure, (gates, outputs) = plt.subplots(2, 1, figsize=(6, 5), sharex=True)
     for gate, style in zip(GATES, ("-", "-", "--", "--")):

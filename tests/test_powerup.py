@@ -85,6 +85,13 @@ def test_output_leaving_late(side):
     assert figures(table)["output_settle_ms"] == pytest.approx(95, abs=0.02)
 
 
+def test_kick_on_vcm_is_no_output_excursion():
+    table = power_up()
+    table["vcm"][10000] += 0.3
+    table["vcm"][10001] -= 0.1
+    assert figures(table)["output_settle_ms"] == pytest.approx(10 * math.log(0.5 / 0.148), rel=0.01)
+
+
 def test_swapped_outputs_change_sign():
     table = power_up()
     table["outp"], table["outn"] = table["outn"], table["outp"]
@@ -209,6 +216,12 @@ def test_free_run_counts_every_entry():
     assert result["recovery_entries"] == 2
     assert result["recovery_start_ms"] == pytest.approx(2, abs=0.02)
     assert result["recovery_end_ms"] == pytest.approx(30, abs=0.02)
+
+
+def test_free_run_kick_on_vcm_is_no_output_excursion():
+    table = free_run()
+    table["vcm"][3000] += 0.3
+    assert free_figures(table)["output_settle_ms"] == pytest.approx(10 * math.log(0.5 / 0.148), abs=0.05)
 
 
 def test_free_run_still_recovering_at_the_end_fails():

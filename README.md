@@ -53,16 +53,16 @@ d_cosim.
 | Upper -3 dB frequency, 1 pF per output | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted core |
 | Input-referred noise, 20 Hz to 10 kHz (.noise estimate, hold state) | at most 15 uVrms (stretch 10) | 8.12 | 7.81 | 8.39 | noise, extracted core |
 | Noise referred to the MEMS source (not a row) | | 15.4 | 15.3 | 15.5 | noise, extracted core |
-| Analog power, satdet running (satdet's own share 16.5 nW) | at most 5 uW at tt | 3.33 | | | power, extracted core |
+| Analog power, satdet running (satdet's own share 16.5 nW in its bench, 13.3 nW without the simulator's false flips) | at most 5 uW at tt | 3.34 | | | power, extracted core |
 | Gain of a 1 kHz tone of about 5 mV at the pins, 5 ms whole-circuit transient, normal mode, one injection at 2.99 ms | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted core |
-| Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.16 | 7.07 | 7.89 | testmode, extracted core |
+| Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.31 | 7.10 | 7.65 | testmode, extracted core |
 | Normal-mode high-pass corner, over one whole modulation period | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
 | Test-mode settling from 100 mV to 10 mV | at most 40 ms | 17.8 | 17.1 | 18.9 | model |
 | Offset across 8 phases of a 10 mV, 32 Hz tone, worst of 8 start states | at most 5 mV pp | 0.48 | 0.48 | 0.48 | model |
-| Model test-mode time constant against the transistor fit | within 15% | 0.45% | 1.38% | 3.39% | model and its own testmode run |
+| Model test-mode time constant against the transistor fit | within 15% | 1.56% | 1.81% | 0.36% | model and its own testmode run |
 | High-pass corner at 70 C over that at -20 C (stretch) | at most 1.5 | 1.006 | 1.007 | 0.979 | model |
 | Controller bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | ctl, Icarus |
-| Controller route violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 ns | 0; setup 31247.42 and 31248.91, hold 0.989 and 0.165 | | | flow, routed and extracted |
+| Controller route violations; worst setup and hold slack, slow and fast, 5% derate | 0; at least 0 ns | 0; setup 31247.49 and 31248.95, hold 1.056 and 0.168 | | | flow, routed and extracted |
 | Phi pulses per inject event, short counts | exactly 1 | 1 | 1 | 1 | inject, extracted core |
 | Differential loop phase margin | at least 60 deg | 88.3 | 88.9 | 88.3 | stab, extracted core |
 | Common-mode loop phase margin | at least 45 deg | 89.9 | 89.8 | 89.8 | stab, extracted core |
@@ -76,10 +76,12 @@ d_cosim.
 | Output swing from vcm after that hold | at most 150 mV | 0.45 | 0.58 | 8.64 | model |
 | Differential offset from gate leakage, sides 50% apart | at most 40 mV | 0.87 | 1.12 | 16.8 | model |
 | Trip levels of the four satdet decisions, |vb - vcm| | 125 to 225 mV | 173.4 to 176.8 | 157.2 to 160.2 | 189.7 to 193.2 | satdet, schematic |
-| The same, 30 mismatch samples | 125 to 225 mV | 145.9 to 202.8 | | | satdet, schematic |
+| Decisions of the wrong level with vba and vbb 300 mV above and below vcm, corners and 30 mismatch samples at tt | 0 | 0 | 0 | 0 | satdet, schematic |
+| The same, 30 mismatch samples | 125 to 225 mV | 145.9 to 203.9 | 131.2 to 186.5 (outside sign-off) | 162.3 to 220.7 (outside sign-off) | satdet, schematic |
 | Recovery from a differential charge error that clips the outputs, to within 20 mV; satdet cut off | at most 300 ms | 53.1 ms; 20.1 s | 52.1 ms; 19.5 s | 55.2 ms; 21.5 s | model |
 | The same from a common-mode charge error, worse sign | at most 300 ms | 56.2 ms; 24.4 s | 57.2 ms; 25.8 s | 57.3 ms; 23.5 s | model |
 | Recovering cycles with loud tones (500 mV at 20 Hz, 50 Hz, 1 kHz; 250 mV at 200 Hz) and in the phase-offset run | 0 | 0 | 0 | 0 | model |
+| Entry to the end of recovery after a clipping charge error, with a tone at the clip level throughout, worst of 100, 200 and 300 Hz | at most 300 ms | 131.9 | 132.0 | 131.3 | model |
 | Whole-circuit recovery from differential and common-mode starts: decisions to entry, cycles without injection, decisions at the end | 8, 0, 0 | 8, 0, 0 | 8, 0, 0 | 8, 0, 0 | recovery, extracted core |
 | Clock edges with a satdet decision in the capture run | 0 | 0 | 0 | 0 | capture, extracted core |
 | Differential output offset, hold state, 30 samples (not a row) | | -1.45 to +1.42 | -1.41 to +1.39 | -1.47 to +1.43 | ac, extracted core |
@@ -174,9 +176,18 @@ with Magic, compiles the controller for d_cosim and builds the model's testbench
 (build/model). .ci/run checks the tools and calls `make test`. flow/run takes the controller through
 the stock OpenROAD flow on sky130_fd_sc_hd in about 2.5 minutes, as the bench flow.
 
-Four make targets run outside CI, and their results are committed:
+A run of .ci/run on a clean clone of this revision (empty HOME, CI=true, 8 cores shared with two
+transistor power-up runs and a satdet mismatch run) ended green after 84 minutes and took 304.5
+CPU-minutes (user and system, /usr/bin/time). That is over the 150 CPU-minutes that a 2-core
+machine needs to finish inside CI's 120 minutes, and signoff/pending says so (signoff_cost). Each
+whole-circuit transient at tt takes 3.1 to 3.5 CPU-minutes on a quiet machine (capture 3.4, testmode
+3.1, recovery 3.5 a start, inject 0.7, power 1.0). The design note on sign-off cost gives the CPU of
+each bench before and after this revision's changes.
+
+Five make targets run outside CI, and their results are committed:
 
     make crossings   # each block's shortest bench at the crossings of the ranges -> doc/crossings.md
+    make crossing BENCH=ac CORNER=sf_1v98_70   # one bench at one crossing, into doc/crossings.md
     make sweep       # phase offset against tone frequency on the model -> doc/sweep.csv
     make powerup     # transistor power-up without a settled start, test mode and normal mode -> doc/powerup.md
     make plots       # datasheet curves and layout pictures -> doc/plots, after build/venv/bin/python3 -m pip install '.[plot]'

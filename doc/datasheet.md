@@ -60,12 +60,15 @@ through the saturation recovery, against 10.2, 12.6 and 8.0 s without it, and th
 the 40 s of the run.
 
 A whole-circuit transistor run of power-up in test mode with no settled start (`make powerup`,
-doc/powerup.md, made before satdet and the static start-up were added) brings the outputs back
-inside vcm plus and minus 150 mV within 8.6 ms at tt and 9.5 ms at ss_cold, and leaves the pins
-190 mV below vcm after 150 ms, which is why the hold lasts seconds. The same power-up in normal
-mode with the recovery and no hold (also `make powerup`, 250 ms at tt and ss_cold) did not finish
-within its time limit, so no transistor run shows a clean start without the hold, and the host's
-10 s hold stays. The model's start above puts the pins at vcm, so it does not show their drag.
+doc/powerup.md) brings the outputs inside vcm plus and minus 150 mV within 5.2 ms at tt and 7.4 ms
+at ss_cold and the gate nodes within 10 mV of their settled levels within 108 and 93 ms, and leaves
+the pins 188 mV below vcm after 150 ms. The same run in normal mode with no hold
+(fbctl with PERSIST 16 and HOLD 256 so that the sequence fits in 40 ms) enters recovery at 1.87 ms, brings the outputs inside vcm plus and minus 150 mV within 6.2 ms
+at tt and 8.3 ms at ss_cold, and leaves recovery at 19.0 and 21.6 ms. At the end of the run the
+outputs stand within 5 mV of vcm, but the gate nodes stand 102 to 332 mV from their references and
+the pins 304 to 389 mV below vcm. Recovery brings the outputs back, not the pins, which then relax
+through their bias network over seconds and drag the gates with them. The host's 10 s test-mode
+hold therefore stays. The model's start above puts the pins at vcm, so it does not show their drag.
 
 ## Results
 
@@ -110,7 +113,7 @@ block figures from simulations of the same netlists at the same corner. The same
 | powerup_window | at most 150 mV | 0.45 | 0.58 | 8.64 | model |
 | leakage_offset, sides 50% apart | at most 40 mV | 0.87 | 1.12 | 16.8 | model |
 | satdet_trip_min and satdet_trip_max, four decisions, ramps from both sides | 125 to 225 mV | 173.4 to 176.8 | 157.2 to 160.2 | 189.7 to 193.2 | satdet, schematic |
-| satdet_trip_min_mismatch and satdet_trip_max_mismatch, 30 samples at tt | 125 to 225 mV | 145.9 to 202.8 | | | satdet, schematic |
+| satdet_trip_min_mismatch and satdet_trip_max_mismatch, 30 samples at tt | 125 to 225 mV | 145.9 to 203.9 | | | satdet, schematic |
 | recovery_differential | at most 300 ms | 53.1 | 52.1 | 55.2 | model |
 | recovery_common_mode, worse sign | at most 300 ms | 56.2 | 57.2 | 57.3 | model |
 | no_false_recovery_tones, no_false_recovery_phase | 0 recovering cycles | 0 | 0 | 0 | model |
@@ -213,7 +216,7 @@ would keep the front end recovering, with its corner near 25 Hz, for as long as 
 | Trip level | 0.097 vdda from vcm, 173 to 177 mV at tt, 157 to 160 mV at ss_cold, 190 to 193 mV at ff_hot | above the 104 mV that a 250 mV tone at 200 Hz puts on vb, below the clip level, which follows vdda too |
 | PERSIST | 400 cycles (25 ms) | half a period at 20 Hz, so no tone keeps one decision set that long |
 | HOLD | 2048 cycles (128 ms) | about four common-mode time constants of test mode, so the outputs end near their settled level |
-| satdet power at tt | 16.5 nW (9.2 nA), 0.5% of the front end's | nearly all of it the switching of its clock lines, reference plates and comparator nodes |
+| satdet power at tt | 16.5 nW (9.2 nA) in its bench, 13.3 nW (7.4 nA) at reltol 1e-4, 0.5% of the front end's | nearly all of it the switching of its clock lines, reference plates and comparator nodes; the difference is the false flips of the latches at the default reltol (doc/satdet.md) |
 | satdet load on each averaged node | 11.3 to 11.7 fF | a steady capacitance, 2.8% of Cavg, with under 0.01 fC moved per decision |
 
 The table gives the model's recovery from a charge error on the gate nodes that clips the outputs,

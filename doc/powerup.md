@@ -2,16 +2,20 @@
 
 Every sign-off transient starts from the settled state. This note records whole-circuit transistor runs that start from supplies at 0 instead, with no initial condition on any node, to show how the gate nodes and outputs come out of power-up, first while the host holds test_mode high and then in normal mode with the saturation recovery and no hold.
 
+Both benches simulate the OTA and CMFB as extracted from their layouts and the bias, saf, clkgen and satdet as schematics, with no mismatch. They integrate by Gear, because satdet's decisions are read right only by Gear (design note on the saturation detector).
+
 ## Test mode
 
 ### Bench
 
-The bench is the test-mode fixture without its settled start:
+bench/powerup.sp is the test-mode fixture without its settled start:
 - vdda, the digital supply and the vcm source ramp from 0 to their levels over 100 us. vcm reaches the front end through 10 kohm.
-- test_mode follows the digital supply up and stays high for the whole run. rst_n is released at 110 us, and the 16 kHz clock (1 kohm, 5 ns edges) starts at 120 us.
-- fbctl runs in Icarus through d_cosim, behind single-threshold bridges.
-- Each pin has the MEMS model (4 pF source, 0.5 pF pad, 100 Gohm to vcm), and each output carries 1 pF.
+- The 16 kHz clock (1 kohm, 5 ns edges) starts at 120 us.
+- inject rises at the first rising clk edge, from a source with fbctl's bridge levels and 5 ns edge through 1 kohm. With test_mode high and rst_n released after the ramp, fbctl would hold inject high from that edge on, and no logic acts in the run.
+- Each pin has the MEMS model (4 pF source, 0.5 pF pad, 100 Gohm to vcm), and each output carries 1 pF. satdet's outputs carry fbctl's input load.
 - There is no .ic, settled_state or output_offset element, so the gate nodes start wherever the ramp leaves them.
+
+The source replaces d_cosim and its bridges, whose XSPICE devices force ngspice's trtol to 1. In 1 ms runs of both forms of the deck at tt, the source took 2989 accepted timepoints and 61 s against 7306 and 137 s, and both gave the same phi pulses to within 4 ns and the same gate nodes to within 0.25 mV after the ramp.
 
 Each run is 150 ms long. It uses ngspice's default gmin, because 1 pS is under 1% of the 160 pS that test-mode injection gives each gate node.
 
@@ -25,66 +29,103 @@ The measurement takes each node's settled level as its mean over the last 5 ms. 
 | gate_settle_ms | the latest of the four |
 | gate_drift_mv | largest change of a gate node's mean from the second last 5 ms to the last |
 | an_from_ref_mv and the like | settled level less the gate's reference (vrefn or vrefp) |
-| output_settle_ms | time after which outp and outn both stay within vcm plus and minus 150 mV |
+| output_settle_ms | time after which outp and outn both stay within 150 mV of vcm's level over the last 5 ms |
 | vod_end_mv, vocm_end_mv | differential output and output common mode less vcm, over the last 5 ms |
 | pin_end_mv | mean of the two pins less vcm, over the last 5 ms |
 
+The output window is taken about vcm's final level, not its waveform, because the switches kick vcm through its 10 kohm by up to 0.3 V for under a nanosecond at each clk edge. Read against the waveform, those kicks put the outputs' last excursion 0.5 to 3 ms late in these runs.
+
 ### Results
 
-The runs are `signoff sim bench/powerup.toml powerup --corner tt` and `--corner ss_cold`, with the OTA and CMFB extracted from their layouts and the bias, saf and clkgen as schematics. They took 2088 s (tt) and 2352 s (ss_cold) of CPU on one thread.
+From `make powerup` (`signoff sim bench/powerup.toml powerup powerup_free --corner tt,ss_cold -j 4 --out build/powerup`), with all four runs side by side on a machine shared with other runs (load average 8 to 18 on 8 cores). Wall time is ngspice's own (`rusage`), and CPU time the process's count, sampled every 5 s to its end.
 
 | Figure | tt | ss_cold |
 |---|---|---|
-| an_settle_ms, bn_settle_ms | 79.1 | 95.7 |
-| ap_settle_ms, bp_settle_ms | 109.5 | 65.1 |
-| gate_drift_mv | 0.70 | 0.24 |
-| an_from_ref_mv, bn_from_ref_mv | +15.9 | +5.7 |
-| ap_from_ref_mv, bp_from_ref_mv | -32.6 | +9.9 |
-| output_settle_ms | 8.6 | 9.5 |
-| vod_end_mv | 0.0001 | 0.0001 |
-| vocm_end_mv | -6.7 | -4.2 |
-| pin_end_mv | -192.7 | -187.0 |
+| an_settle_ms, bn_settle_ms | 77.2 | 92.7 |
+| ap_settle_ms, bp_settle_ms | 107.8 | 65.1 |
+| gate_drift_mv | 0.66 | 0.35 |
+| an_from_ref_mv, bn_from_ref_mv | +22.4 | +5.1 |
+| ap_from_ref_mv, bp_from_ref_mv | -27.1 | +9.2 |
+| output_settle_ms | 5.2 | 7.4 |
+| vod_end_mv | -0.0001 | 0.0000 |
+| vocm_end_mv | -7.6 | -3.6 |
+| pin_end_mv | -188.5 | -187.5 |
+| Accepted timepoints | 452997 | 412627 |
+| Wall time | 175 min | 164 min |
+| CPU time | 159 min | 149 min |
 
 ![Gate nodes and outputs at tt](plots/powerup_transistor.png)
 
-At the end of the ramp at tt the NMOS gates sit at 0.47 V, 0.33 V below vrefn, and the PMOS gates at 0.52 V, 0.52 V below vrefp. The PMOS pair is then fully on and both outputs start at 1.40 V. At ss_cold the gates start 0.29 V (NMOS) and 0.19 V (PMOS) below their references and the outputs at 1.47 V. At both corners the outputs come back inside the window within 10 ms, well before the gates settle, and stay there.
+At the end of the ramp at tt the NMOS gates sit at 0.47 V, 335 mV below vrefn, and the PMOS gates at 0.52 V, 521 mV below vrefp. The PMOS pair is then fully on and both outputs start at 1.39 V. At ss_cold the gates start 287 mV (NMOS) and 191 mV (PMOS) below their references and the outputs at 1.47 V. Once the gates come into the CMFB's range, the output common mode falls with a time constant of 2.8 ms at tt and 3.3 ms at ss_cold (fitted to its mean over each cycle from 150 to 20 mV). The outputs are inside the window within 8 ms, well before the gates settle, and stay there.
 
-The slower gate pair of each corner is still moving at the end of the run, by 0.7 mV per 5 ms (PMOS, tt) and 0.24 mV per 5 ms (NMOS, ss_cold). Exponentials fitted to their last 50 ms have time constants of 31.8 ms and 35.9 ms, with final levels 3.9 mV and 2.7 mV beyond the mean over the last 5 ms. Against those levels the PMOS gates at tt settle at about 117 ms, and the NMOS gates at ss_cold at about 100 ms. Both sides agree to within 3 uV, because the runs have no mismatch.
+The gates settle more slowly. Exponentials fitted from 30 to 90 ms have time constants of 21 ms (NMOS) and 26 ms (PMOS) at tt and 24.5 and 19 ms at ss_cold. The PMOS gates at tt are still moving at the end of the run, by 0.66 mV per 5 ms, and a fit over their last 45 ms ends 3.7 mV beyond their mean over the last 5 ms. Both sides agree to within 3 uV, because the runs have no mismatch.
 
-The hold-state estimate of the settled level is vref + (vout - vcm) + k (vcm - vref) with k = 0.15.
+The hold-state estimate of the settled level is vref + (vout - vcm) + k (vcm - vref), with the saf's rest level k (vcm - vref) of the corner from the datasheet's block figures (8.5 and -27.5 mV at tt, 4.2 and 5.7 mV at ss_cold, NMOS and PMOS).
 
 | Gate | tt, estimate | tt, run | ss_cold, estimate | ss_cold, run |
 |---|---|---|---|---|
-| NMOS, from vrefn (mV) | +7.4 | +15.9 | -3.8 | +5.7 (fit +8.4) |
-| PMOS, from vrefp (mV) | -28.4 | -32.6 (fit -28.8) | +4.5 | +9.9 |
+| NMOS, from vrefn (mV) | +0.9 | +22.4 | +0.6 | +5.1 |
+| PMOS, from vrefp (mV) | -35.1 | -27.1 | +2.1 | +9.2 |
 
-The runs lie within 13 mV of the estimate, mostly above it, and well inside the 60 mV either way at which the headroom rows hold the tails. We have not separated the causes. The leakage bench's gate shift (5.9 mV at tt, 3.7 mV at ss_cold) and the lag behind the rising pins (2 to 3 mV by hand) are of that size.
+The runs lie 4.5 to 21.5 mV above the estimate, inside the 60 mV either way at which the headroom rows hold the tails. We have not separated the causes. The leakage bench's gate shift (5.9 mV at tt, 3.7 mV at ss_cold) and the lag behind the rising pins (2 to 3 mV by hand) are of that size.
 
 ### Input pins
 
-The pins follow the gate nodes through Cin at the start (at tt from 0.37 V after the ramp up to 0.71 V at 150 ms), and they return to vcm only through their own bias network (100 Gohm and 20.5 pF, 2 s). Within the run they therefore stay away from vcm, and they end 193 mV below it at tt and 187 mV below it at ss_cold. Injection holds the gate nodes while the pins rise, so the figures above are the state at 150 ms of a hold that must go on.
+The pins follow the gate nodes through Cin. At tt they stand 0.37 V after the ramp, 526 mV below vcm, and rise with the gates to 188.5 mV below vcm at 150 ms (ss_cold 393 and 187.5 mV). They return to vcm only through their own bias network (100 Gohm and 20.5 pF, 2 s), so within the run they stay away from vcm. Injection holds the gate nodes while the pins rise, so the figures above are the state at 150 ms of a hold that must go on.
 
-By hand, a gate node follows its pin with a share of 0.7 to 0.8 (Cin against Cin, Cf and the gate capacitance). If test_mode were released here, the remaining 193 mV at the pins would carry the gates 135 to 155 mV from their settled levels, more than the 60 mV that the headroom rows allow, and normal-mode injection takes about a minute to bring them back. These runs therefore do not shorten the hold of five pin time constants (10 s) that the architecture sets in its Phases section. The model rows powerup_hold and powerup_window cover the release.
-
-### Not run
-
-- ff_hot, which would have taken another 40 minutes of CPU.
-- Mismatch samples, the crossings beyond the three corners and other supply ramps.
-- A clock that runs during the ramp, and digital and analog supplies that ramp at different times.
-- The release of test_mode and the return of the pins to vcm, which take seconds and are left to the model.
-- A rerun of this test-mode bench with satdet and the static start-up of the bias. The figures above predate both. The rerun with `make powerup` ran beside the crossings and the sign-off run on a loaded machine and was stopped by its 75-minute limit before it ended, so it left no figures.
+By hand, a gate node follows its pin with a share of 0.7 to 0.8 (Cin against Cin, Cf and the gate capacitance). If test_mode were released here, the remaining 188 mV at the pins would carry the gates 130 to 150 mV from their settled levels, more than the 60 mV that the headroom rows allow, and normal-mode injection takes about a minute to bring them back. These runs therefore do not shorten the hold of five pin time constants (10 s) that the architecture sets in its Phases section. The model rows powerup_hold and powerup_window cover the release.
 
 ## Normal mode with recovery
 
-bench/powerup_free.sp is the test-mode fixture with test_mode held low, so the start is left to the
-saturation recovery (PERSIST 400, HOLD 2048). It runs 250 ms, long enough for the 25 ms of PERSIST,
-the return of the outputs and the 128 ms of HOLD, and its post script (`denmur.powerup free`) prints
-the recovery entries, the start and end of recovery, when both outputs stay within vcm plus and
-minus 150 mV, and the levels of the outputs, pins and gates over the last 5 ms.
+### Bench
 
-The runs at tt and ss_cold with `make powerup` ran beside the sign-off run and the crossings on a
-loaded machine. They reached 250 ms of simulated time in neither case before the bench's 150-minute
-limit stopped them, so they left no figures. The datasheet therefore keeps the host's 10 s hold. On
-the model, the same start with the pins at vcm brings the outputs inside the window within about
-30 ms through the recovery (model bench, free_start_ms), but the model does not start the pins below
-vcm as the transistor power-up does.
+bench/powerup_free.sp is the test-mode deck with test_mode held low and fbctl in d_cosim, so the start is left to the saturation recovery. rst_n is released at 110 us. The bench compiles fbctl into its run folder with PERSIST 16 and HOLD 256, so that the entry, the return of the outputs and the exit fit in 40 ms. With the product's timing (PERSIST 400, HOLD 2048) the run would need over 160 ms of whole circuit, which is left to the model and to the test-mode run above.
+- PERSIST of 16 cycles (1 ms) is long against the averaging pole of vb (0.56 ms). vb charges from below vcm once the clock starts, and the low decisions were set in the first six cycles of a 3 ms run of the deck at tt that saved them. Those must not start recovery.
+- HOLD of 256 cycles (16 ms) is long against the return of the outputs. The output common mode returns with a time constant of about 3 ms (test-mode results above), so the outputs end near their settled level. The gate nodes do not, because their time constant is 20 to 30 ms.
+
+The deck sets xtrtol to 3, as the recovery bench does, because vb crosses a trip level (design note on sign-off cost). Like the test-mode run it keeps ngspice's default gmin.
+
+### Figures
+
+The post script (`denmur.powerup free`) refuses a run that never enters recovery, is still recovering at its end, or leaves recovery inside its last 5 ms, because the end state must be that of normal mode.
+
+| Figure | Meaning |
+|---|---|
+| recovery_entries | rising edges of recovering |
+| recovery_start_ms, recovery_end_ms | first rise and last fall of recovering |
+| output_settle_ms | time after which outp and outn both stay within 150 mV of vcm's level over the last 5 ms |
+| outp_end_mv, outn_end_mv | each output less vcm, over the last 5 ms |
+| vod_end_mv, vocm_end_mv, pin_end_mv | as in test mode |
+| an_end_from_ref_mv and the like | each gate node less its reference, over the last 5 ms |
+
+### Results
+
+From the same `make powerup` run, with the deck as it stood then, at ngspice's trtol of 1 (the deck
+now sets xtrtol to 3, design note on sign-off cost). The figures below come from the post script
+of this revision run again on those traces.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| recovery_entries | 1 | 1 |
+| recovery_start_ms | 1.87 | 1.87 |
+| recovery_end_ms | 19.0 | 21.6 |
+| output_settle_ms | 6.2 | 8.3 |
+| vod_end_mv | -0.01 | -0.02 |
+| vocm_end_mv | +2.8 | +4.6 |
+| pin_end_mv | -389.4 | -304.0 |
+| an_end_from_ref_mv, bn_end_from_ref_mv | -179.6 | -161.2 |
+| ap_end_from_ref_mv, bp_end_from_ref_mv | -332.4 | -102.1 |
+| Accepted timepoints | 304370 | 302300 |
+| Wall time | 108 min | 104 min |
+
+Recovery brings both outputs inside the window and ends with them within 5 mV of vcm, but it does
+not bring back the pins, which stand 300 to 390 mV below vcm at 40 ms, nor the gate nodes, which
+stand 100 to 330 mV from their references. The pins relax through their bias network over seconds
+and drag the gates with them, so the datasheet keeps the host's 10 s test-mode hold after power-up.
+
+## Not run
+
+- ff_hot, mismatch samples, the crossings beyond the three corners and other supply ramps.
+- A clock that runs during the ramp, and digital and analog supplies that ramp at different times.
+- The normal-mode start with the product's PERSIST and HOLD as transistors.
+- The release of test_mode, and the return of the pins to vcm after a hold or a recovery, which take seconds. The model carries the release (rows powerup_hold and powerup_window), but its starts put the pins at vcm.

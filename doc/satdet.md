@@ -36,45 +36,49 @@ From `signoff sim signoff/denmur.toml satdet --corner tt,ss_cold,ff_hot -j 2`, s
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip_ah_up_mv | 174.37 | 158.23 | 190.71 |
+| trip_ah_up_mv | 174.37 | 158.22 | 190.71 |
 | trip_ah_down_mv | 173.37 | 157.22 | 189.70 |
-| trip_al_down_mv | -176.83 | -160.23 | -193.22 |
-| trip_al_up_mv | -175.83 | -158.22 | -192.22 |
+| trip_al_down_mv | -176.83 | -159.54 | -193.22 |
+| trip_al_up_mv | -175.83 | -158.54 | -192.22 |
 | trip_bh_up_mv | 174.37 | 158.23 | 190.71 |
 | trip_bh_down_mv | 173.37 | 157.22 | 189.70 |
-| trip_bl_down_mv | -175.83 | -160.23 | -193.22 |
-| trip_bl_up_mv | -174.82 | -159.22 | -192.22 |
+| trip_bl_down_mv | -176.83 | -160.23 | -193.22 |
+| trip_bl_up_mv | -175.83 | -157.22 | -192.22 |
 | trip_min_mv | 173.37 | 157.22 | 189.70 |
 | trip_max_mv | 176.83 | 160.23 | 193.22 |
 | wrong_decisions | 0 | 0 | 0 |
-| detector_nw | 16.5 | 10.9 | 16.4 |
-| detector_na | 9.17 | 6.73 | 8.27 |
-| input_ff | 11.4 | 11.8 | 11.5 |
-| kickback_fc | 0.0009 | 0.0025 | 0.0019 |
+| detector_nw | 16.5 | 10.9 | 18.4 |
+| detector_na | 9.17 | 6.72 | 9.28 |
+| input_ff | 11.3 | 11.7 | 11.5 |
+| kickback_fc | 0.0011 | 0.0068 | 0.0017 |
 | kickback_decision_fc | 0.008 | 0.006 | 0.009 |
 
-The window of the rows is 125 to 225 mV. The trip level is 0.097 vdda at every corner, so the margin is 32.2 mV at ss_cold (1.62 V) and 31.8 mV at ff_hot (1.98 V). The low decisions trip 1 to 3 mV further from vcm than the high ones. detector_na includes the false flips described under Flags at the start of ph2.
+The window of the rows is 125 to 225 mV. The trip level is 0.097 vdda at every corner, so the margin is 32.2 mV at ss_cold (1.62 V) and 31.8 mV at ff_hot (1.98 V). The low decisions trip up to 3 mV further from vcm than the high ones. detector_na includes the false flips described under Flags at the start of ph2.
 
 ## Mismatch
 
-From `signoff sim signoff/denmur.toml satdet --corner tt --samples 30`, schematic. Over the 30 samples (240 readings) trip_min_mv ran from 145.8 to 178.8 mV and trip_max_mv from 174.3 to 203.2 mV, so the least margin was 20.8 mV to 125 mV (sample 14, sat_bh) and 21.8 mV to 225 mV (sample 25, sat_al).
+From the same run, 30 mismatch samples at each corner, schematic. Over the 30 samples at tt (240 readings) trip_min_mv ran from 145.9 to 178.6 mV and trip_max_mv from 174.7 to 203.9 mV, so the least margin was 20.9 mV to 125 mV (sample 14, sat_bh) and 21.2 mV to 225 mV (sample 25, sat_al). Every sample read wrong_decisions = 0.
 
 | Decision | Mean (mV) | Sigma (mV) | Range (mV) |
 |---|---|---|---|
-| ah | 174.7 | 7.6 | 160.1 to 191.6 |
-| al | 177.1 | 11.9 | 157.4 to 203.2 |
-| bh | 174.8 | 12.3 | 145.8 to 200.9 |
-| bl | 177.6 | 8.6 | 155.4 to 193.0 |
+| ah | 175.1 | 7.7 | 161.0 to 192.2 |
+| al | 177.3 | 11.8 | 157.3 to 203.9 |
+| bh | 174.9 | 12.3 | 145.9 to 200.5 |
+| bl | 177.7 | 8.5 | 156.0 to 193.3 |
+
+The same samples set the extremes at the other corners. At ss_cold the trips ran from 131.2 mV (sample 14, sat_bh) to 186.5 mV (sample 25, sat_al), and at ff_hot from 162.3 mV to 220.7 mV, so the least margins over all 90 samples were 6.2 mV to 125 mV at ss_cold and 4.3 mV to 225 mV at ff_hot. Every sample at every corner read wrong_decisions = 0.
 
 The spread comes from the input pairs, whose 0.5 um2 gives about 10 mV of offset sigma. Larger inputs would narrow it at the cost of input capacitance.
 
 ## Load on the averaged nodes
 
-Each averaged node carries 11.4 fF of detector input (11.4 to 11.8 fF over the corners), the same in ph1 and ph2 to within 0.1 fF. That adds 2.8 % to Cavg, which moves the averaging pole by the same fraction. The charge that a node gives to the detector over a whole cycle, and over a decision alone, stays under 0.01 fC at vcm and at 150 mV either side of it. A plain input pair of the same size presents under 2 fF in reset, but in the first version of this bench it took about 4.4 fC from each node at every decision and returned it at reset. With Cs sharing in ph2, that would leave vb about 11 mV from its output in ph1, where Cc samples it. We prefer the steady capacitance.
+Each averaged node carries 11.3 fF of detector input (11.3 to 11.7 fF over the corners), the same in ph1 and ph2 to within 0.1 fF. That adds 2.8 % to Cavg, which moves the averaging pole by the same fraction. The charge that a node gives to the detector over a whole cycle, and over a decision alone, stays under 0.01 fC at vcm and at 150 mV either side of it. A plain input pair of the same size presents under 2 fF in reset, but in the first version of this bench it took about 4.4 fC from each node at every decision and returned it at reset. With Cs sharing in ph2, that would leave vb about 11 mV from its output in ph1, where Cc samples it. We prefer the steady capacitance.
+
+Over the 90 mismatch samples the charge per decision reached 0.11 fC (sample 28 at every corner). input_ff stayed between 11.2 and 11.8 fF except in two samples at ss_cold (7 and 22), where the ph2 step read 14.4 and 14.8 fF against 11.7 fF in ph1. We have not traced that reading, which no row reads and the model takes from a run without mismatch.
 
 ## Power
 
-The detector draws 7.4 nA from vdda at tt (13.3 nW) with the clocks running and all decisions clear, against 50 nW in the power budget. That figure comes from the 10-cycle copy of the bench at reltol 1e-4 described under Flags at the start of ph2. The bench itself reads 9.17 nA at tt, because false flips of the latches add their charge. Nearly all of it is the CV2 of the eval and hold lines, the two Ct plates and the comparator nodes.
+The detector draws 7.4 nA from vdda at tt (13.3 nW) with the clocks running and all decisions clear, against 50 nW in the power budget. Nearly all of it is the CV2 of the eval and hold lines, the two Ct plates and the comparator nodes. That figure comes from the 10-cycle copy of the bench at reltol 1e-4 described under Flags at the start of ph2. The bench itself reads 9.17 nA at tt, because false flips of the latches add their charge.
 
 ## Bench
 
@@ -86,7 +90,7 @@ The last six decisions of the run check the sense of every comparator. Both node
 
 A ramp that ends without a crossing prints a line in place of the trip, load and power figures, so the trip rows are not measured and fail, while the sense figures are still printed. The control section pauses the run at each reading with a stop window of 10 fs either side of its time and checks, after every resume, that the run stands within 1 ns of that time. A run that passed a stop, or ended before the last meter reading, prints an error line, which voids it.
 
-The run uses Gear integration with chgtol at 1 fC. At tt it accepts about 17,400 timepoints in 101,000 iterations, and the sense cycles take 2,400 of those timepoints. Near a trip the same level can give either decision, within about 0.5 mV, so a reading can move by one step of its ramp between runs that differ only in their timepoints.
+The run uses Gear integration with chgtol at 1 fC. At tt it accepts 16,800 timepoints in 98,500 iterations, of which the sense cycles take about 2,100. Run side by side at tt on a loaded machine, the deck took 99 s of CPU with the sense cycles and 76 s without them. Near a trip the same level can give either decision, within about 0.5 mV, so a reading can move by one step of its ramp between runs that differ only in their timepoints.
 
 ## Simulating the decisions elsewhere
 

@@ -69,4 +69,30 @@ to 17968, capture 37801 to 14900).
 
 ## CPU by bench
 
-PLACEHOLDER
+CPU seconds of one `signoff sim signoff/denmur.toml BENCH --corner tt` (user and system, /usr/bin/time,
+one thread a run, the tool's own set-up included). "Before" is the revision before these changes,
+run on 8 cores loaded with 6 to 15 other simulations. "After, loaded" is this revision at a load of
+about 8, and "after, quiet" the same with only these runs on the machine.
+
+| Bench | Runs in a sign-off | Before | After, loaded | After, quiet |
+|---|---|---|---|---|
+| capture | 3 | 809 | 355 | 202 |
+| testmode | 9 (3, 3 in the model bench, 3 for saf_cc_tenfold) | 1005 (8 ms) | 395 (8 ms) | 186 (6.6 ms) |
+| recovery, per start | 6 | 891 (6 ms) | 372 (3 ms) | 208 (3 ms) |
+| inject | 3 | 162 | 97 (xtrtol 3) | 39 |
+| power | 3 | 267 | 142 (xtrtol 3) | 59 |
+| satdet | 42 (33, 3 in the model bench, 6 for two faults) | 141 (without the sense cycles) | 99 | 78 |
+| ac, five runs | 33 sets | | | 38 |
+| cmrange, in the model bench | 3 | 315 | 118 | |
+| model bench | 3 | stopped at its bound | stopped at its bound | |
+
+Every whole-circuit transient now takes 3.1 to 3.5 CPU-minutes at tt on a quiet machine, under the 6
+CPU-minutes that a run may take. On a loaded machine they took 5.9 to 6.6.
+
+The clean-clone run of .ci/run on this revision (empty HOME, CI=true) ended green after 84 minutes
+and took 304.5 CPU-minutes, on 8 cores shared with two transistor power-up runs and a satdet mismatch
+run (load 12 to 22). The same run before these changes took 268 CPU-minutes on a machine loaded by the
+crossings and power-up runs. The two figures are not comparable run for run, and the per-run table
+above shows the changes. From the quiet figures, the satdet bench (42 runs) is now the largest single
+cost, about 55 CPU-minutes, followed by the model bench at its three corners and the nine testmode
+runs. The run is still over 150 CPU-minutes, and signoff/pending keeps it open (signoff_cost).
