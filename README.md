@@ -39,7 +39,8 @@ The OTA and the CMFB are drawn in Magic (layout/) and every bench simulates them
 capacitance only. The bias, saf, clkgen and satdet are simulated from their schematics with
 estimated wire loads, so a figure marked "extracted core" comes from the extracted OTA and CMFB
 with the other blocks as schematics. The figures come from a run of `.ci/run` on a clean clone of
-this revision. "Model" figures come from rtl/afe_model.sv under Verilator, with its block
+8f739c5, except the satdet samples at ss_cold and ff_hot, which come from a `signoff sim` of the
+satdet bench at all three corners. "Model" figures come from rtl/afe_model.sv under Verilator, with its block
 figures simulated on the same netlists at the same corner. `signoff run signoff/denmur.toml` judges
 every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V,
 70 C), and `signoff sim signoff/denmur.toml BENCH --corner C` gives the same figures bench by bench.
@@ -176,9 +177,10 @@ with Magic, compiles the controller for d_cosim and builds the model's testbench
 (build/model). .ci/run checks the tools and calls `make test`. flow/run takes the controller through
 the stock OpenROAD flow on sky130_fd_sc_hd in about 2.5 minutes, as the bench flow.
 
-A run of .ci/run on a clean clone of this revision (empty HOME, CI=true, 8 cores shared with two
+A run of .ci/run on a clean clone of 8f739c5 (empty HOME, CI=true, 8 cores shared with two
 transistor power-up runs and a satdet mismatch run) ended green after 84 minutes and took 304.5
-CPU-minutes (user and system, /usr/bin/time). That is over the 150 CPU-minutes that a 2-core
+CPU-minutes (user and system, /usr/bin/time). The commits after it change the power-up deck of
+`make powerup`, its post script and tests, the pending list and documents. That is over the 150 CPU-minutes that a 2-core
 machine needs to finish inside CI's 120 minutes, and signoff/pending says so (signoff_cost). Each
 whole-circuit transient at tt takes 3.1 to 3.5 CPU-minutes on a quiet machine (capture 3.4, testmode
 3.1, recovery 3.5 a start, inject 0.7, power 1.0). The design note on sign-off cost gives the CPU of

@@ -89,7 +89,7 @@ about 8, and "after, quiet" the same with only these runs on the machine.
 Every whole-circuit transient now takes 3.1 to 3.5 CPU-minutes at tt on a quiet machine, under the 6
 CPU-minutes that a run may take. On a loaded machine they took 5.9 to 6.6.
 
-The clean-clone run of .ci/run on this revision (empty HOME, CI=true) ended green after 84 minutes
+The clean-clone run of .ci/run on 8f739c5 (empty HOME, CI=true) ended green after 84 minutes
 and took 304.5 CPU-minutes, on 8 cores shared with two transistor power-up runs and a satdet mismatch
 run (load 12 to 22). The same run before these changes took 268 CPU-minutes on a machine loaded by the
 crossings and power-up runs. The two figures are not comparable run for run, and the per-run table
