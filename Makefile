@@ -133,7 +133,7 @@ sweep: setup build $(SWEEP_BINARIES)
 # TRANSISTOR POWER-UP
 # Whole circuit from supplies at 0 with no settled start, outside CI: 150 ms with test_mode
 # held (about three hours of one thread at one corner), and 40 ms in normal mode with
-# saturation recovery on short PERSIST and HOLD and no hold (about 95 minutes), each at tt
+# saturation recovery on short PERSIST and HOLD and no hold (under two hours), each at tt
 # and ss_cold, all four side by side.
 # doc/powerup.md gives the results.
 powerup: setup build

@@ -63,10 +63,9 @@ save v(outp) v(outn) v(an) v(ap) v(bn) v(bp) v(vrefn) v(vrefp) v(vcm) v(inp) v(i
 * a common-mode time constant of about 3 ms and end near their settled level. The gates
 * are still far from theirs, whose time constant in test mode is 20 to 30 ms.
 shell iverilog -g2012 -P fbctl_cosim.PERSIST=16 -P fbctl_cosim.HOLD=256 -o fbctl_powerup.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
-* ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
-* timepoints. vb crosses a trip level here, and 3 is the loosest setting at which satdet
-* decides as it does at 1 (design note on sign-off cost).
-set xtrtol=3
+* The deck keeps the trtol of 1 that ngspice forces with an XSPICE device, and sets no
+* xtrtol. vb rises through a trip level here, and at xtrtol 3 the entry at ss_cold came
+* three cycles earlier than at 1.
 tran 0.5u 40m 0 2u
 rusage all > rusage.txt
 set wr_singlescale

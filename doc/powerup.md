@@ -73,7 +73,7 @@ The runs lie 4.5 to 21.5 mV above the estimate, inside the 60 mV either way at w
 
 The pins follow the gate nodes through Cin. At tt they stand 0.37 V after the ramp, 526 mV below vcm, and rise with the gates to 188.5 mV below vcm at 150 ms (ss_cold 393 and 187.5 mV). They return to vcm only through their own bias network (100 Gohm and 20.5 pF, 2 s), so within the run they stay away from vcm. Injection holds the gate nodes while the pins rise, so the figures above are the state at 150 ms of a hold that must go on.
 
-By hand, a gate node follows its pin with a share of 0.7 to 0.8 (Cin against Cin, Cf and the gate capacitance). If test_mode were released here, the remaining 188 mV at the pins would carry the gates 130 to 150 mV from their settled levels, more than the 60 mV that the headroom rows allow, and normal-mode injection takes about a minute to bring them back. These runs therefore do not shorten the hold of five pin time constants (10 s) that the architecture sets in its Phases section. The model rows powerup_hold and powerup_window cover the release.
+By hand, a gate node follows its pin with a share of 0.7 to 0.8 (Cin against Cin, Cf and the gate capacitance), and in the normal-mode runs below it follows nearly one for one. If test_mode were released here, the remaining 188 mV at the pins would carry the gates 130 to 190 mV from their settled levels, more than the 60 mV that the headroom rows allow, and normal-mode injection takes about a minute to bring them back. These runs therefore do not shorten the hold of five pin time constants (10 s) that the architecture sets in its Phases section. The model rows powerup_hold and powerup_window cover the release.
 
 ## Normal mode with recovery
 
@@ -83,7 +83,7 @@ bench/powerup_free.sp is the test-mode deck with test_mode held low and fbctl in
 - PERSIST of 16 cycles (1 ms) is long against the averaging pole of vb (0.56 ms). vb charges from below vcm once the clock starts, and the low decisions were set in the first six cycles of a 3 ms run of the deck at tt that saved them. Those must not start recovery.
 - HOLD of 256 cycles (16 ms) is long against the return of the outputs. The output common mode returns with a time constant of about 3 ms (test-mode results above), so the outputs end near their settled level. The gate nodes do not, because their time constant is 20 to 30 ms.
 
-The deck sets xtrtol to 3, as the recovery bench does, because vb crosses a trip level (design note on sign-off cost). Like the test-mode run it keeps ngspice's default gmin.
+The deck keeps the trtol of 1 that ngspice forces with d_cosim's XSPICE devices and sets no xtrtol, because vb rises through a trip level and xtrtol 3 moved the entry (results below). Like the test-mode run it keeps ngspice's default gmin.
 
 ### Figures
 
@@ -100,28 +100,39 @@ The post script (`denmur.powerup free`) refuses a run that never enters recovery
 
 ### Results
 
-From the same `make powerup` run, with the deck as it stood then, at ngspice's trtol of 1 (the deck
-now sets xtrtol to 3, design note on sign-off cost). The figures below come from the post script
-of this revision run again on those traces.
+From the same `make powerup` run. Its post script gave the first output_settle_ms figures against the vcm waveform (9.1 and 10.5 ms), and the figures below are from the same script rerun on the run's waveforms once it took the window about vcm's level.
 
 | Figure | tt | ss_cold |
 |---|---|---|
 | recovery_entries | 1 | 1 |
 | recovery_start_ms | 1.87 | 1.87 |
-| recovery_end_ms | 19.0 | 21.6 |
 | output_settle_ms | 6.2 | 8.3 |
-| vod_end_mv | -0.01 | -0.02 |
+| recovery_end_ms | 19.0 | 21.6 |
+| outp_end_mv, outn_end_mv | +2.8 | +4.6 |
+| vod_end_mv | -0.009 | -0.019 |
 | vocm_end_mv | +2.8 | +4.6 |
 | pin_end_mv | -389.4 | -304.0 |
 | an_end_from_ref_mv, bn_end_from_ref_mv | -179.6 | -161.2 |
 | ap_end_from_ref_mv, bp_end_from_ref_mv | -332.4 | -102.1 |
-| Accepted timepoints | 304370 | 302300 |
-| Wall time | 108 min | 104 min |
+| Accepted timepoints | 302300 | 304370 |
+| Wall time | 104 min | 108 min |
+| CPU time | about 90 min | about 93 min |
 
-Recovery brings both outputs inside the window and ends with them within 5 mV of vcm, but it does
-not bring back the pins, which stand 300 to 390 mV below vcm at 40 ms, nor the gate nodes, which
-stand 100 to 330 mV from their references. The pins relax through their bias network over seconds
-and drag the gates with them, so the datasheet keeps the host's 10 s test-mode hold after power-up.
+The CPU times are estimates from samples of the process's count that end a minute or more before the run ends. With the test-mode runs they add up to the 492 CPU-minutes that /usr/bin/time gave for the whole command.
+
+![Gate nodes, outputs and recovery in normal mode at tt](plots/powerup_free_transistor.png)
+
+The ramp leaves the same state as in test mode. Both outputs stand about 0.49 V (tt) and 0.66 V (ss_cold) above vcm, so the high decisions are set from 0.93 ms on, and fbctl enters recovery at the sixteenth of them. Injection in every cycle then pulls vb toward vcm through the returning Cc, so the decisions clear 1.1 ms (tt) and 3.6 ms (ss_cold) after the entry, while the output common mode still stands 370 and 310 mV above vcm. HOLD counts from there, and the exit comes HOLD and one cycle after the last decision (a 3 ms run of the deck at tt that saved the decisions showed the last one at 2.93 ms). The outputs come inside the window at 6.2 and 8.3 ms, and at the exit (19.0 and 21.6 ms) their common mode is 3.8 and 5.3 mV above vcm. Recovery does not enter again, and the outputs stay inside the window to the end.
+
+The gate nodes end far from their settled levels, which the test-mode runs put at +22.4 and -27.1 mV (tt) and +5.1 and +9.2 mV (ss_cold) from their references. The NMOS and PMOS gates stand 202 and 305 mV below them at tt, and 166 and 111 mV below them at ss_cold, because 17 to 20 ms of injection in every cycle covers under one time constant of the gates. After the exit the pins and the gates move up together, the pins by 0.77 mV per ms and the gates by 0.70 to 0.85 mV per ms at tt (0.58 and 0.53 to 0.63 at ss_cold). With the gates floating, the pins relax with a time constant of about 0.5 s instead of 2 s, and the gates follow them nearly one for one. ngspice's default gmin of 1 pS at each junction of a gate node is of the order of the 4 pA that the pin's 100 Gohm carries here, so these rates are not leakage figures.
+
+A rerun of this bench with `set xtrtol=3` (`signoff sim bench/powerup.toml powerup_free --corner tt,ss_cold -j 2 --out build/powerup_x3`) took 32% fewer timepoints and 40 and 42 min on a quiet machine. It entered recovery three cycles earlier at ss_cold (1.68 ms) and left it one cycle earlier at tt (18.93 ms) and four at ss_cold (21.31 ms). Its outputs came inside the window at 6.2 and 8.2 ms, and its end state lies within 1 mV of the figures above. Because satdet's decisions moved, the deck keeps the trtol of 1.
+
+### The product's timing
+
+With PERSIST 400 and HOLD 2048, fbctl enters recovery 25 ms after the clock starts. The state at the entry is close to the one the ramp left, because nothing injects before it, and only the pins' relaxation moves it, by 20 to 25 mV in 25 ms at the rates seen after the exit here. The decisions then clear within a few ms as above, and fbctl injects in every cycle for about another 128 ms. That is the test-mode run of this note, 25 ms later. After 130 ms of it the gate nodes stand within 10 mV of their settled levels and the outputs inside the window, so recovery ends with the gates and outputs clean, but with the pins still about 190 mV below vcm.
+
+The pins then return to vcm, and in normal mode the gates follow them nearly one for one, as the runs above show after the exit. At the rates above, that moves the gates about 170 to 190 mV above their settled levels within a second or two, beyond the 60 mV at which the headroom rows hold the tails, and normal-mode injection takes about a minute to bring them back. No transistor run covers that tail, and the model's normal-mode start (free_start_ms) puts the pins at vcm, so it does not show it either. The datasheet therefore keeps the host's 10 s test-mode hold.
 
 ## Not run
 

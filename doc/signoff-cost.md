@@ -46,8 +46,7 @@ The recovery bench, where vb crosses a trip level and satdet's decision at that 
 the rows judge, sets xtrtol to 3, the loosest value at which satdet decides as it does at 1. In
 capture, testmode, inject and power vb stays over 100 mV from every trip level, well beyond the
 28 mV at which satdet erred at 7, and those decks set 7, the value that every analog bench runs
-with. No decision was set in the capture run at 1, 3 or 7. The
-transistor power-up runs of `make powerup` follow the same rule. At tt the change removes a third
+with. No decision was set in the capture run at 1, 3 or 7.  At tt the change removes a third
 of the timepoints of the recovery deck and more than half of those of the others (testmode 43538
 to 17968, capture 37801 to 14900).
 
@@ -96,3 +95,10 @@ crossings and power-up runs. The two figures are not comparable run for run, and
 above shows the changes. From the quiet figures, the satdet bench (42 runs) is now the largest single
 cost, about 55 CPU-minutes, followed by the model bench at its three corners and the nine testmode
 runs. The run is still over 150 CPU-minutes, and signoff/pending keeps it open (signoff_cost).
+
+## Open doubt on xtrtol 3
+
+The match between xtrtol 3 and trtol 1 was checked at tt only. A rerun of the normal-mode power-up
+at xtrtol 3 entered recovery 3 cycles earlier at ss_cold and left it 1 to 4 cycles earlier, so that
+deck keeps trtol 1. The recovery bench met its rows at every corner in the clean-clone run, but its
+decisions at ss_cold and ff_hot were not compared with trtol 1.

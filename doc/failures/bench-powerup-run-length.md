@@ -8,6 +8,6 @@ Once the clock runs, the whole circuit with satdet takes about 200 accepted time
 A 3 ms slice of the normal-mode deck at tt took 423 s on one thread, so 250 ms would have taken about ten hours.
 
 Both decks now integrate by Gear.
-The normal-mode deck builds fbctl with PERSIST 16 and HOLD 256 in its run folder, sets xtrtol to 3 and runs 40 ms, which holds the entry, the return of the outputs and the exit, and leaves the product's timing to the model.
+The normal-mode deck builds fbctl with PERSIST 16 and HOLD 256 in its run folder and runs 40 ms, which holds the entry, the return of the outputs and the exit, and leaves the product's timing to the model. It keeps the trtol of 1 that d_cosim forces, because at xtrtol 3 its entry at ss_cold came three cycles earlier.
 The test-mode deck drives inject from a source in place of fbctl, because test_mode leaves no logic acting there.
 In a 1 ms slice at tt that source took the run from 7306 to 2989 accepted timepoints and from 137 s to 61 s, with the same phi pulses to within 4 ns and the gate nodes within 0.25 mV of the d_cosim run after the ramp.
