@@ -61,7 +61,9 @@ scm ncmfb ncmfb_start release 0 hold_switch
 
 .control
 save v(outp) v(outn) v(vcm) v(ncmfb)
-tran 20n 3m
+* Without its own largest step, ngspice steps no further than the 20 ns print step. 2 us
+* moved cm_error_mv by 1.4 uV at tt and took an eighth of the time.
+tran 20n 3m 0 2u
 let cm = (v(outp) + v(outn))/2 - v(vcm)
 meas tran cm_start find cm at=9u
 

@@ -9,11 +9,14 @@
 .param khold=0.15
 .func settled(vref, vcm) {vref + khold*(vcm - vref)}
 
-.subckt hold_state an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias nshift=0 pshift=0
-ean an_eq 0 vol='v(outn) - v(vcm) + settled(v(vrefn), v(vcm)) + nshift'
-eap ap_eq 0 vol='v(outn) - v(vcm) + settled(v(vrefp), v(vcm)) + pshift'
-ebn bn_eq 0 vol='v(outp) - v(vcm) + settled(v(vrefn), v(vcm)) + nshift'
-ebp bp_eq 0 vol='v(outp) - v(vcm) + settled(v(vrefp), v(vcm)) + pshift'
+* The gate shifts come from the nodes nshift and pshift, so that a bench can step them with
+* alter inside one run. An alterparam needs a reset, which expands the kit's device models
+* again.
+.subckt hold_state_stepped an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias nshift pshift
+ean an_eq 0 vol='v(outn) - v(vcm) + settled(v(vrefn), v(vcm)) + v(nshift)'
+eap ap_eq 0 vol='v(outn) - v(vcm) + settled(v(vrefp), v(vcm)) + v(pshift)'
+ebn bn_eq 0 vol='v(outp) - v(vcm) + settled(v(vrefn), v(vcm)) + v(nshift)'
+ebp bp_eq 0 vol='v(outp) - v(vcm) + settled(v(vrefp), v(vcm)) + v(pshift)'
 eba vba_eq 0 vol='v(outn)'
 ebb vbb_eq 0 vol='v(outp)'
 ecm ncmfb_eq 0 vol='v(nbias) + 0.5*(v(outp) + v(outn)) - v(vcm)'
@@ -24,6 +27,12 @@ lbp bp bp_eq 1T
 lba vba vba_eq 1T
 lbb vbb vbb_eq 1T
 lcm ncmfb ncmfb_eq 1T
+.ends hold_state_stepped
+
+.subckt hold_state an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias nshift=0 pshift=0
+vnshift nshift_level 0 {nshift}
+vpshift pshift_level 0 {pshift}
+xclosure an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias nshift_level pshift_level hold_state_stepped
 .ends hold_state
 
 * Settled start for whole-circuit transients. Each element conducts only in the

@@ -3,6 +3,10 @@ Denmur noise: input-referred noise 20 Hz to 10 kHz, .noise estimate in the hold 
 .include hold.inc
 .include mems.inc
 
+* Plain Newton fails at each of the three operating points (ac and both noise runs) after
+* its 1000 iterations (itl1), so the deck starts with gmin stepping.
+.option noopiter
+
 * SUPPLIES AND REFERENCES
 vdda vdda 0 {vdd}
 vcmsrc vcmsrc 0 {vdd/2}

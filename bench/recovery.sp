@@ -27,10 +27,12 @@ rclk clksrc clk 1k
 
 * CONTROLLER
 * Normal mode. The bench compiles fbctl with PERSIST = 8 and HOLD = 16 into its run
-* folder, so entry, every-cycle injection and exit fit in a few ms. The first paced
+* folder, so entry, every-cycle injection and exit fit in 2.2 ms. The first paced
 * injection comes 761 cycles after reset, past the end of the run.
-* The run ends about 1.2 ms after the exit at tt, when vb stands at least 14 mV inside its
-* trip level and 7 mV short of its final level.
+* vb is furthest inside its trip level at the exit and moves back out in normal mode,
+* where the outputs keep most of their start offset. The run ends 0.28 ms or more after
+* the exit, with vb at least 21 mV inside every trip level. HOLD = 8 left vb 3.6 mV
+* further out at tt, more than the 1 mV margin that ss_cold kept at 3 ms with HOLD = 16.
 .model fbctl_model d_cosim simulation="ivlng" sim_args=["fbctl_recovery.vvp"]
 * A single threshold: a band between in_low and in_high gives fbctl an unknown clk
 * level, and 0 to x to 1 counts as two rising edges.
@@ -82,10 +84,11 @@ xstart an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias recovery_start 
 save v(clk) v(xdut.phi) v(recovering) v(outp) v(outn) v(vba) v(vbb) v(vcm) v(vdda) v(sat_ah) v(sat_al) v(sat_bh) v(sat_bl)
 shell iverilog -g2012 -P fbctl_cosim.PERSIST=8 -P fbctl_cosim.HOLD=16 -o fbctl_recovery.vvp $ROOT/rtl/fbctl.sv $ROOT/rtl/fbctl_cosim.sv
 * ngspice drops trtol from 7 to 1 in any deck with an XSPICE device, which doubles the
-* timepoints. vb crosses a trip level here, and 3 is the loosest setting at which satdet
-* decides as it does at 1 (design note on sign-off cost).
-set xtrtol=3
-tran 0.5u 3m 0 5u
+* timepoints. vb crosses a trip level here. At 3 the differential start at ss_cold
+* returned one edge early, with satdet clear 3 mV past its trip level, and at 2 every
+* decision matched 1 (design note on sign-off cost).
+set xtrtol=2
+tran 0.5u 2.2m 0 5u
 let clock = v(clk)
 let phi = v(xdut.phi)
 let recover = v(recovering)

@@ -18,8 +18,14 @@ vcmsrc vcmsrc 0 {vdd/2}
 rcm vcmsrc vcm 10k
 
 * CLOCK
+* ngspice-45 at times drops the breakpoint at the end of a clk rise and steps
+* over the whole edge, and one such step set a decision that had resolved
+* clear. Two idle sources end a long ramp at the end of each clk edge, and
+* every other corner of theirs falls on a corner of vclk.
 vclk clksrc 0 pulse(0 {vdd} 20u 5n 5n 31.245u 62.5u)
 rclk clksrc clk 1k
+vedgea edgea 0 pulse(0 1 51.255u 31.25u 5n 31.245u 62.5u) $ ramp ends where clk has risen
+vedgeb edgeb 0 pulse(0 1 20.005u 31.25u 5n 31.245u 62.5u) $ ramp ends where clk has fallen
 vinj injsrc 0 0
 rinj injsrc inject 1k
 xclkgen clk inject ph1 ph1b ph2 ph2b phi phib vdda 0 clkgen
@@ -92,13 +98,14 @@ let first = 20u
 let failed = 0
 let missed = 0
 
-* TRIP LEVELS
+* TRIP LEVELS AND DECISION SENSE
 * Each side follows one decision at a time, vba one way and vbb the other:
 * first ah and bl, then al and bh. A side tracks u, its level outward from vcm
-* (vb - vcm for a high decision, vcm - vb for a low one). A binary search of
-* nine decisions narrows u to under 1 mV between 50 and 400 mV. A ramp of 1 mV a
-* cycle then starts 2 mV inside and climbs until the decision sets, and a
-* second ramp starts 2 mV outside that level and falls until it clears. A
+* (vb - vcm for a high decision, vcm - vb for a low one). Its first decision is
+* a probe at 300 mV, which splits the range of 50 to 400 mV, and seven more
+* decisions of a binary search narrow u to under 2 mV. A ramp of 1 mV a cycle
+* then climbs from the lower end of that bracket until the decision sets, and
+* a falling ramp of 1 mV a cycle continues from that level until it clears. A
 * target set early in ph1 is on the node for the rest of that ph1 and decided
 * in the following ph2, and the decision is read early in the next ph1. Each
 * reading is the node's level 30 ns after the clock falls, once the refresh
@@ -113,8 +120,16 @@ let hi = 0*vector(2)
 let u = 0*vector(2)
 let step = 0*vector(2)
 let phase = 0*vector(2)
+let armed = 0*vector(2)
 let seen = 0*vector(2)
 let level = 0*vector(2)
+
+* The probes give the sense figures. In a pair the two nodes stand on opposite
+* sides of vcm, so over both pairs every flag is read once with its node 300 mV
+* above vcm and once with it 300 mV below.
+* flag index: ah, al, bh, bl above vcm, then the same below
+let flags = 0*vector(8)
+let reached = 0*vector(8)
 
 let pair = 0
 let cycle = 0
@@ -128,7 +143,7 @@ let early = tstop - 10f
 let late = tstop + 10f
 stop when time le $&late when time ge $&early
 * The run stops at its last reading. A search whose ramps all run to their
-* limit still ends it by 4.8 ms.
+* limit still ends it by 4.3 ms.
 tran 1u 6m 0 10u
 let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 let vdd = v(vdet)[length(time) - 1]
@@ -148,9 +163,10 @@ while pair lt 2
   end
   let lo = 0.05*unitvec(2)
   let hi = 0.40*unitvec(2)
-  let u = 0.225*unitvec(2)
+  let u = 0.30*unitvec(2)
   let phase = 0*unitvec(2)
   let step = 0*unitvec(2)
+  let armed = 0*unitvec(2)
 
   while (phase[0] lt 3) | (phase[1] lt 3)
     let target = half + sign[0]*u[0]
@@ -180,10 +196,31 @@ while pair lt 2
       let seen[0] = v(sat_al)[n]
       let seen[1] = v(sat_bh)[n]
     end
+
+    * SENSE AT THE PROBE
+    * A flag counts as read only if the run stopped at its own time.
+    if (phase[0] eq 0) & (step[0] eq 0)
+      if abs(time[n] - tstop) lt 1n
+        let cell = 2*(1 - sign[0])
+        let flags[$&cell] = v(sat_ah)[n]
+        let reached[$&cell] = 1
+        let cell = cell + 1
+        let flags[$&cell] = v(sat_al)[n]
+        let reached[$&cell] = 1
+        let cell = 2*(1 - sign[1]) + 2
+        let flags[$&cell] = v(sat_bh)[n]
+        let reached[$&cell] = 1
+        let cell = cell + 1
+        let flags[$&cell] = v(sat_bl)[n]
+        let reached[$&cell] = 1
+      end
+    end
     let cycle = cycle + 1
     echo cycle $&cycle pair $&pair levels $&level flags $&seen
 
     * NEXT LEVEL ON EACH SIDE
+    * A rising ramp whose first decision is already set steps back 1 mV at a
+    * time until one clears, so every reading is approached from the other side.
     let side = 0
     while side lt 2
       let is_set = seen[side] gt half
@@ -197,22 +234,27 @@ while pair lt 2
         end
         let step[$&side] = step[side] + 1
         let u[$&side] = (lo[side] + hi[side])/2
-        if step[side] ge 9
+        if step[side] ge 8
           let phase[$&side] = 1
           let step[$&side] = 0
-          let u[$&side] = lo[side] - 0.002
+          let u[$&side] = lo[side]
         end
       else
         if phase[side] eq 1
-          if is_set
+          if is_set & armed[side]
             let reading[$&index] = level[side]
             let found[$&index] = 1
             let phase[$&side] = 2
             let step[$&side] = 0
-            let u[$&side] = u[side] + 0.002
+            let u[$&side] = u[side] - 0.001
           else
+            if is_set
+              let u[$&side] = u[side] - 0.001
+            else
+              let armed[$&side] = 1
+              let u[$&side] = u[side] + 0.001
+            end
             let step[$&side] = step[side] + 1
-            let u[$&side] = u[side] + 0.001
             if step[side] ge 12
               let phase[$&side] = 3
             end
@@ -310,40 +352,6 @@ stop when time le $&late when time ge $&early
 resume
 let missed = missed + (abs(time[length(time) - 1] - tstop) gt 1n)
 
-* DECISION SENSE
-* Both nodes then stand 300 mV above vcm for three decisions and 300 mV below
-* it for three more, far outside every trip level, and the four flags are read
-* early in the ph1 after the third decision of each level.
-* flag index: ah, al, bh, bl above vcm, then the same below
-alter vcinon dc = 0
-let flags = 0*vector(8)
-let reached = 0*vector(2)
-let pass = 0
-while pass lt 2
-  let target = half + 0.3 - 0.6*pass
-  alter vtga dc = $&target
-  alter vtgb dc = $&target
-  let tread = base + (7 + 3*pass)*period + 5u
-  let early = tread - 10f
-  let late = tread + 10f
-  stop when time le $&late when time ge $&early
-  resume
-  let missed = missed + (abs(time[length(time) - 1] - tread) gt 1n)
-  let n = length(time) - 1
-  if abs(time[n] - tread) lt 1n
-    let reached[$&pass] = 1
-    let cell = 4*pass
-    let flags[$&cell] = v(sat_ah)[n]
-    let cell = cell + 1
-    let flags[$&cell] = v(sat_al)[n]
-    let cell = cell + 1
-    let flags[$&cell] = v(sat_bh)[n]
-    let cell = cell + 1
-    let flags[$&cell] = v(sat_bl)[n]
-  end
-  let pass = pass + 1
-end
-
 * METER READINGS
 * windows: the cycles at 0, +150 and -150 mV on vba, the decisions of those
 * cycles, the steps in ph1 and ph2, and the supply charge of the cycle at vcm
@@ -397,8 +405,7 @@ let expect[7] = 1
 let wrong_decisions = 0
 let j = 0
 while j lt 8
-  let pass = floor(j/4)
-  let right = reached[pass]*(expect[j]*(flags[j] gt 0.9*vdd) + (1 - expect[j])*(flags[j] lt 0.1*vdd))
+  let right = reached[j]*(expect[j]*(flags[j] gt 0.9*vdd) + (1 - expect[j])*(flags[j] lt 0.1*vdd))
   if right lt 1
     let wrong_decisions = wrong_decisions + 1
   end

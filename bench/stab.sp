@@ -5,8 +5,9 @@ Denmur stab: differential and common-mode loop gain, hold state
 
 * The loops close inside afe_core, which offers no wire to break. Each loop is
 * instead split at its control nodes (the gate nodes, or ncmfb) and the outputs,
-* and the parts are measured on identical copies of the front end. Fixtures reach
-* the nodes only through 10 uF, so every copy keeps the hold-state operating point.
+* and the parts are measured in turn on one front end, whose port fixtures are
+* switched between ac analyses. Fixtures reach the nodes only through 10 uF, so
+* every configuration keeps the hold-state operating point.
 *   g  forward transadmittance: control nodes driven, outputs shorted, less the
 *      passive feedthrough, which by reciprocity equals the current returned into
 *      shorted control nodes when the outputs are driven
@@ -15,10 +16,18 @@ Denmur stab: differential and common-mode loop gain, hold state
 * The loop gain is T = g h / (y - g h), the one a double injection would give at
 * the OTA outputs (differential) and at the OTA's ncmfb gate (common mode).
 
-* ONE FRONT END IN THE HOLD STATE
-* clk held high (ph1 static) and inject low, MEMS sources silent.
-.subckt stab_copy outp outn an ap bn bp ncmfb vdda vcmsrc
+* Plain Newton fails at the operating point of every configuration before gmin
+* stepping finds it, so Newton gets 300 iterations (itl1) here, not the 1000 that
+* every bench is given.
+.option itl1=300
+
+* SUPPLIES AND REFERENCES
+vdda vdda 0 {vdd}
+vcmsrc vcmsrc 0 {vdd/2}
 rcm vcmsrc vcm 10k
+
+* FRONT END IN THE HOLD STATE
+* clk held high (ph1 static) and inject low, MEMS sources silent.
 vclk clksrc 0 {vdd}
 rclk clksrc clk 1k
 rinject inject 0 1k
@@ -29,104 +38,118 @@ xdut inp inn outp outn vcm clk inject vba vbb an ap bn bp ncmfb nbias vrefn vref
 xhold an ap bn bp vba vbb ncmfb outp outn vcm vrefn vrefp nbias hold_state
 cloadp outp 0 1p
 cloadn outn 0 1p
-.ends stab_copy
 
-* SUPPLIES AND REFERENCES
-vdda vdda 0 {vdd}
-vcmsrc vcmsrc 0 {vdd/2}
-
-* DIFFERENTIAL FORWARD, NMOS GATES DRIVEN
-xfn fn_outp fn_outn fn_an fn_ap fn_bn fn_bp fn_ncmfb vdda vcmsrc stab_copy
-cfn_an fn_an fn_an_drive 10u
-vfn_an fn_an_drive 0 dc 0 ac 0.5 180
-cfn_bn fn_bn fn_bn_drive 10u
-vfn_bn fn_bn_drive 0 dc 0 ac 0.5
-cfn_ap fn_ap 0 10u
-cfn_bp fn_bp 0 10u
-vfn_outp fn_outp fn_outp_short 0
-cfn_outp fn_outp_short 0 10u
-vfn_outn fn_outn fn_outn_short 0
-cfn_outn fn_outn_short 0 10u
-
-* DIFFERENTIAL FORWARD, PMOS GATES DRIVEN
-xfp fp_outp fp_outn fp_an fp_ap fp_bn fp_bp fp_ncmfb vdda vcmsrc stab_copy
-cfp_ap fp_ap fp_ap_drive 10u
-vfp_ap fp_ap_drive 0 dc 0 ac 0.5 180
-cfp_bp fp_bp fp_bp_drive 10u
-vfp_bp fp_bp_drive 0 dc 0 ac 0.5
-cfp_an fp_an 0 10u
-cfp_bn fp_bn 0 10u
-vfp_outp fp_outp fp_outp_short 0
-cfp_outp fp_outp_short 0 10u
-vfp_outn fp_outn fp_outn_short 0
-cfp_outn fp_outn_short 0 10u
-
-* DIFFERENTIAL RETURN, OUTPUTS DRIVEN
-xrd rd_outp rd_outn rd_an rd_ap rd_bn rd_bp rd_ncmfb vdda vcmsrc stab_copy
-crd_outp rd_outp rd_outp_drive 10u
-vrd_outp rd_outp_drive 0 dc 0 ac 0.5
-crd_outn rd_outn rd_outn_drive 10u
-vrd_outn rd_outn_drive 0 dc 0 ac 0.5 180
-
-* DIFFERENTIAL FEEDTHROUGH, OUTPUTS DRIVEN, GATES SHORTED
-xsd sd_outp sd_outn sd_an sd_ap sd_bn sd_bp sd_ncmfb vdda vcmsrc stab_copy
-csd_outp sd_outp sd_outp_drive 10u
-vsd_outp sd_outp_drive 0 dc 0 ac 0.5
-csd_outn sd_outn sd_outn_drive 10u
-vsd_outn sd_outn_drive 0 dc 0 ac 0.5 180
-vsd_an sd_an sd_an_short 0
-csd_an sd_an_short 0 10u
-vsd_ap sd_ap sd_ap_short 0
-csd_ap sd_ap_short 0 10u
-vsd_bn sd_bn sd_bn_short 0
-csd_bn sd_bn_short 0 10u
-vsd_bp sd_bp sd_bp_short 0
-csd_bp sd_bp_short 0 10u
-
-* COMMON-MODE FORWARD, NCMFB DRIVEN
-xfc fc_outp fc_outn fc_an fc_ap fc_bn fc_bp fc_ncmfb vdda vcmsrc stab_copy
-cfc_ncmfb fc_ncmfb fc_ncmfb_drive 10u
-vfc_ncmfb fc_ncmfb_drive 0 dc 0 ac 1
-vfc_outp fc_outp fc_outp_short 0
-cfc_outp fc_outp_short 0 10u
-vfc_outn fc_outn fc_outn_short 0
-cfc_outn fc_outn_short 0 10u
-
-* COMMON-MODE RETURN, OUTPUTS DRIVEN
-xrc rc_outp rc_outn rc_an rc_ap rc_bn rc_bp rc_ncmfb vdda vcmsrc stab_copy
-crc_outp rc_outp rc_outp_drive 10u
-vrc_outp rc_outp_drive 0 dc 0 ac 1
-crc_outn rc_outn rc_outn_drive 10u
-vrc_outn rc_outn_drive 0 dc 0 ac 1
-
-* COMMON-MODE FEEDTHROUGH, OUTPUTS DRIVEN, NCMFB SHORTED
-xsc sc_outp sc_outn sc_an sc_ap sc_bn sc_bp sc_ncmfb vdda vcmsrc stab_copy
-csc_outp sc_outp sc_outp_drive 10u
-vsc_outp sc_outp_drive 0 dc 0 ac 1
-csc_outn sc_outn sc_outn_drive 10u
-vsc_outn sc_outn_drive 0 dc 0 ac 1
-vsc_ncmfb sc_ncmfb sc_ncmfb_short 0
-csc_ncmfb sc_ncmfb_short 0 10u
+* PORT FIXTURES
+* Each port has a sense source, 10 uF and a drive source at ac 0 until a
+* configuration sets it. The outputs are always held, by a drive or by a short. A
+* control node is freed by taking its 10 uF to 1e-30 F, which leaves it as open
+* as a bare node, so ncmfb starts free.
+vsense_outp outp outp_fixture 0
+cfixture_outp outp_fixture outp_drive 10u
+vdrive_outp outp_drive 0 dc 0 ac 0
+vsense_outn outn outn_fixture 0
+cfixture_outn outn_fixture outn_drive 10u
+vdrive_outn outn_drive 0 dc 0 ac 0
+vsense_an an an_fixture 0
+cfixture_an an_fixture an_drive 10u
+vdrive_an an_drive 0 dc 0 ac 0
+vsense_ap ap ap_fixture 0
+cfixture_ap ap_fixture ap_drive 10u
+vdrive_ap ap_drive 0 dc 0 ac 0
+vsense_bn bn bn_fixture 0
+cfixture_bn bn_fixture bn_drive 10u
+vdrive_bn bn_drive 0 dc 0 ac 0
+vsense_bp bp bp_fixture 0
+cfixture_bp bp_fixture bp_drive 10u
+vdrive_bp bp_drive 0 dc 0 ac 0
+vsense_ncmfb ncmfb ncmfb_fixture 0
+cfixture_ncmfb ncmfb_fixture ncmfb_drive 1e-30
+vdrive_ncmfb ncmfb_drive 0 dc 0 ac 0
 
 .control
+* Every ac analysis solves its own operating point, which the fixtures do not move.
+* Each configuration keeps the vectors that the loop gains need in its own plot,
+* ac1 to ac7 in the order below.
+
+* DIFFERENTIAL FORWARD, NMOS GATES DRIVEN
+alter @vdrive_an[acmag] = 0.5
+alter @vdrive_an[acphase] = 180
+alter @vdrive_bn[acmag] = 0.5
 ac dec 50 100 1g
+let i_outp = i(vsense_outp)
+let v_bn = v(bn)
+alter @vdrive_an[acmag] = 0
+alter @vdrive_bn[acmag] = 0
+
+* DIFFERENTIAL FORWARD, PMOS GATES DRIVEN
+alter @vdrive_ap[acmag] = 0.5
+alter @vdrive_ap[acphase] = 180
+alter @vdrive_bp[acmag] = 0.5
+ac dec 50 100 1g
+let i_outp = i(vsense_outp)
+let v_bp = v(bp)
+alter @vdrive_ap[acmag] = 0
+alter @vdrive_bp[acmag] = 0
+
+* DIFFERENTIAL FEEDTHROUGH, OUTPUTS DRIVEN, GATES SHORTED
+alter @vdrive_outp[acmag] = 0.5
+alter @vdrive_outn[acmag] = 0.5
+alter @vdrive_outn[acphase] = 180
+ac dec 50 100 1g
+let i_bn = i(vsense_bn)
+let i_bp = i(vsense_bp)
+let v_outp = v(outp)
+
+* DIFFERENTIAL RETURN, OUTPUTS DRIVEN
+alter cfixture_an = 1e-30
+alter cfixture_ap = 1e-30
+alter cfixture_bn = 1e-30
+alter cfixture_bp = 1e-30
+ac dec 50 100 1g
+let i_outp = i(vsense_outp)
+let v_outp = v(outp)
+let v_bn = v(bn)
+let v_bp = v(bp)
+
+* COMMON-MODE RETURN, OUTPUTS DRIVEN
+alter @vdrive_outp[acmag] = 1
+alter @vdrive_outn[acmag] = 1
+alter @vdrive_outn[acphase] = 0
+ac dec 50 100 1g
+let i_out = i(vsense_outp) + i(vsense_outn)
+let v_outp = v(outp)
+let v_ncmfb = v(ncmfb)
+
+* COMMON-MODE FEEDTHROUGH, OUTPUTS DRIVEN, NCMFB SHORTED
+alter cfixture_ncmfb = 10u
+ac dec 50 100 1g
+let i_ncmfb = i(vsense_ncmfb)
+let v_outp = v(outp)
+
+* COMMON-MODE FORWARD, NCMFB DRIVEN
+alter @vdrive_outp[acmag] = 0
+alter @vdrive_outn[acmag] = 0
+alter @vdrive_ncmfb[acmag] = 1
+ac dec 50 100 1g
+let i_out = i(vsense_outp) + i(vsense_outn)
+let v_ncmfb = v(ncmfb)
 
 * DIFFERENTIAL LOOP
 * Side b quantities; side a mirrors them.
-let g_n = -i(vfn_outp)/v(fn_bn) + i(vsd_bn)/v(sd_outp)
-let g_p = -i(vfp_outp)/v(fp_bp) + i(vsd_bp)/v(sd_outp)
-let h_n = v(rd_bn)/v(rd_outp)
-let h_p = v(rd_bp)/v(rd_outp)
-let y_d = -i(vrd_outp)/v(rd_outp)
+let g_n = -ac1.i_outp/ac1.v_bn + ac3.i_bn/ac3.v_outp
+let g_p = -ac2.i_outp/ac2.v_bp + ac3.i_bp/ac3.v_outp
+let h_n = ac4.v_bn/ac4.v_outp
+let h_p = ac4.v_bp/ac4.v_outp
+let y_d = -ac4.i_outp/ac4.v_outp
 let ret_d = g_n*h_n + g_p*h_p
 let t_diff = ret_d/(y_d - ret_d)
 let diff_db = db(t_diff)
 let diff_phase = cph(t_diff)*180/pi
 
 * COMMON-MODE LOOP
-let g_cm = -(i(vfc_outp) + i(vfc_outn))/v(fc_ncmfb) + i(vsc_ncmfb)/v(sc_outp)
-let h_cm = v(rc_ncmfb)/v(rc_outp)
-let y_cm = -(i(vrc_outp) + i(vrc_outn))/v(rc_outp)
+let g_cm = -i_out/v_ncmfb + ac6.i_ncmfb/ac6.v_outp
+let h_cm = ac5.v_ncmfb/ac5.v_outp
+let y_cm = -ac5.i_out/ac5.v_outp
 let ret_cm = g_cm*h_cm
 let t_cm = ret_cm/(y_cm - ret_cm)
 let cm_db = db(t_cm)

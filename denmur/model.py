@@ -17,6 +17,10 @@ LEAVES = {"ota.spice", "bias.spice", "cmfb.spice", "saf.spice", "clkgen.spice", 
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset ngbehavior=hsa\nset numdgt=10\n"
 TONE_HZ = 32.0
+# The phase run averages over 13 modulation periods after its 26 s of settling, where the
+# pacing sweep takes 400 s. The shorter mean keeps more of the controller's aperiodic residue,
+# so the spread reads higher (0.70 mV against 0.48 mV at tt), at a third of the run time.
+PHASE_AVERAGE_S = 104
 # The kit models no mismatch of junction leakage: a 30-sample run of the leakage deck at
 # ff_hot moved a gate node's current by 0.02 fA (sigma) of its 4 fA. The model allows
 # the two sides 50% apart instead.
@@ -340,11 +344,18 @@ def measure(folder, header, netlist, corner_temp, binary, lanes):
         "satdet": (ROOT / "bench/satdet.sp", None),
         "cmrange": (ROOT / "bench/model/cmrange.sp", None),
     }
+    # A corner at the hot or cold temperature already gives those runs.
+    for suffix, temp in (("_hot", HOT), ("_cold", COLD)):
+        if corner_temp == temp:
+            del blocks["leakage" + suffix], blocks["capacitors" + suffix]
     with ThreadPoolExecutor(max_workers=len(blocks)) as pool:
         runs = {name: pool.submit(run_deck, folder / name, compose(deck, header, netlist, temp))
                 for name, (deck, temp) in blocks.items()}
 
         figures = {name: runs[name].result() for name in blocks if name not in ("testmode", "cmrange")}
+        for suffix in ("_hot", "_cold"):
+            for name in ("leakage", "capacitors"):
+                figures.setdefault(name + suffix, figures[name])
         detector = satdet_figures(figures["satdet"])
         parameters = model_parameters(saf_figures(figures["leakage"]), figures["capacitors"], figures["ac"], detector)
         hot = model_parameters(saf_figures(figures["leakage_hot"]), figures["capacitors_hot"], figures["ac"], detector)
@@ -362,7 +373,7 @@ def measure(folder, header, netlist, corner_temp, binary, lanes):
 
         period_s = modulation_period(binary)
         model_runs = {
-            "phase": (parameters, {"mode": "phase", "tone_hz": TONE_HZ}),
+            "phase": (parameters, {"mode": "phase", "tone_hz": TONE_HZ, "average_s": PHASE_AVERAGE_S}),
             "decay": (parameters, {"mode": "decay", "run_s": 0.1, "trace": "decay.txt"}),
             "hp": (parameters, {"mode": "hp", "run_s": period_s + 0.01}),
             "hp_hot": (hot, {"mode": "hp", "run_s": period_s + 0.01}),

@@ -34,12 +34,13 @@ cloadn outn 0 1p
 * Each gate follows half the output difference about its settled level, so the
 * differential loop is closed as in hold.inc, but the gates take no part in the
 * common mode: only the CMFB (ncmfb closed at its switched-capacitor equilibrium)
-* holds it, and nshift and pshift move the NMOS and PMOS gates together.
-.param nshift=0 pshift=0
-ean an_eq 0 vol='0.5*(v(outn) - v(outp)) + settled(v(vrefn), v(vcm)) + nshift'
-eap ap_eq 0 vol='0.5*(v(outn) - v(outp)) + settled(v(vrefp), v(vcm)) + pshift'
-ebn bn_eq 0 vol='0.5*(v(outp) - v(outn)) + settled(v(vrefn), v(vcm)) + nshift'
-ebp bp_eq 0 vol='0.5*(v(outp) - v(outn)) + settled(v(vrefp), v(vcm)) + pshift'
+* holds it, and the sources nshift and pshift move the NMOS and PMOS gates together.
+vnshift nshift 0 0
+vpshift pshift 0 0
+ean an_eq 0 vol='0.5*(v(outn) - v(outp)) + settled(v(vrefn), v(vcm)) + v(nshift)'
+eap ap_eq 0 vol='0.5*(v(outn) - v(outp)) + settled(v(vrefp), v(vcm)) + v(pshift)'
+ebn bn_eq 0 vol='0.5*(v(outp) - v(outn)) + settled(v(vrefn), v(vcm)) + v(nshift)'
+ebp bp_eq 0 vol='0.5*(v(outp) - v(outn)) + settled(v(vrefp), v(vcm)) + v(pshift)'
 eba vba_eq 0 vol='v(outn)'
 ebb vbb_eq 0 vol='v(outp)'
 ecm ncmfb_eq 0 vol='v(nbias) + 0.5*(v(outp) + v(outn)) - v(vcm)'
@@ -52,20 +53,23 @@ lbb vbb vbb_eq 1T
 lcm ncmfb ncmfb_eq 1T
 
 .control
+* SHIFTS
+* Every point is a fresh operating point. The shifts are set on sources, so no point needs a
+* reset and a new expansion of the kit's models. A dc sweep would gain nothing: from a point
+* that gmin stepping found, Newton fails at the next one even 1 nV away, and every point
+* falls back to gmin stepping.
 let shifts = vector(41)*0.025 - 0.5
 let ncm = vector(41)
 let pcm = vector(41)
 let index = 0
 while index lt 41
   let shift = shifts[index]
-  alterparam nshift = $&shift
-  alterparam pshift = 0
-  reset
+  alter vnshift dc = $&shift
+  alter vpshift dc = 0
   op
   let ncm[index] = 0.5*(v(outp) + v(outn)) - v(vcm)
-  alterparam nshift = 0
-  alterparam pshift = $&shift
-  reset
+  alter vnshift dc = 0
+  alter vpshift dc = $&shift
   op
   let pcm[index] = 0.5*(v(outp) + v(outn)) - v(vcm)
   let index = index + 1

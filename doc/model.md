@@ -81,7 +81,7 @@ deck at -20 and 70 C for the hot-to-cold ratio of the high-pass corner.
 | tau_error_pct | the model's test-mode decay from 100 mV and the transistor testmode deck, each fitted over 6.25 ms from 0.25 ms |
 | test_settle_ms | test mode, time until the offset stays under a tenth of its start |
 | hp_corner_mhz | normal mode from +100 mV and -100 mV, the decay of their half difference over one whole modulation period |
-| phase_offset_mvpp | 32 Hz, 10 mV tone at the pins, mean output after 26 s over 400 s, peak to peak over 8 phases, worst of 8 start states |
+| phase_offset_mvpp | 32 Hz, 10 mV tone at the pins, mean output after 26 s over 104 s (13 modulation periods), peak to peak over 8 phases, worst of 8 start states |
 | hp_ratio_hot_cold | hp_corner with the block figures at 70 C over that at -20 C |
 | powerup_gate_shift_mv, powerup_swing_mv | gates 0.5 V below their references, pins at vcm, 10 s of test mode, then 30 s of normal mode |
 | leakage_offset_abs_mv | mean output of the phase-offset runs |

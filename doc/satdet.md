@@ -32,49 +32,53 @@ The block adds one inverter input to each of ph1, ph1b and ph2b and two gates of
 
 ## Figures at the corners
 
-From `signoff sim signoff/denmur.toml satdet --corner tt,ss_cold,ff_hot -j 2`, schematic of satdet and clkgen, the nominal run of each corner. Trip levels are vb - vcm in mV. The up and down readings of one decision are the first levels at which it set and cleared on ramps of 1 mV a cycle, and the trip lies between them.
+From `signoff sim signoff/denmur.toml satdet --corner tt,ss_cold,ff_hot -j 3 --samples 0`, schematic of satdet and clkgen, the nominal run of each corner. Trip levels are vb - vcm in mV. The up and down readings of one decision are the first levels at which it set and cleared on ramps of 1 mV a cycle, and the trip lies between them.
 
 | Figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| trip_ah_up_mv | 174.37 | 158.22 | 190.71 |
-| trip_ah_down_mv | 173.37 | 157.22 | 189.70 |
-| trip_al_down_mv | -176.83 | -159.54 | -193.22 |
-| trip_al_up_mv | -175.83 | -158.54 | -192.22 |
-| trip_bh_up_mv | 174.37 | 158.23 | 190.71 |
-| trip_bh_down_mv | 173.37 | 157.22 | 189.70 |
-| trip_bl_down_mv | -176.83 | -160.23 | -193.22 |
-| trip_bl_up_mv | -175.83 | -157.22 | -192.22 |
-| trip_min_mv | 173.37 | 157.22 | 189.70 |
-| trip_max_mv | 176.83 | 160.23 | 193.22 |
+| trip_ah_up_mv | 174.37 | 157.37 | 190.61 |
+| trip_ah_down_mv | 173.37 | 156.37 | 189.60 |
+| trip_al_down_mv | -176.73 | -159.96 | -193.34 |
+| trip_al_up_mv | -175.73 | -158.96 | -192.34 |
+| trip_bh_up_mv | 174.37 | 157.37 | 190.61 |
+| trip_bh_down_mv | 173.37 | 156.37 | 189.60 |
+| trip_bl_down_mv | -176.73 | -159.96 | -193.34 |
+| trip_bl_up_mv | -175.73 | -158.96 | -192.34 |
+| trip_min_mv | 173.37 | 156.37 | 189.60 |
+| trip_max_mv | 176.73 | 159.96 | 193.34 |
 | wrong_decisions | 0 | 0 | 0 |
 | detector_nw | 16.5 | 10.9 | 18.4 |
-| detector_na | 9.17 | 6.72 | 9.28 |
-| input_ff | 11.3 | 11.7 | 11.5 |
-| kickback_fc | 0.0011 | 0.0068 | 0.0017 |
+| detector_na | 9.17 | 6.73 | 9.27 |
+| input_ff | 11.3 | 11.6 | 11.5 |
+| kickback_fc | 0.0011 | 0.0077 | 0.0010 |
 | kickback_decision_fc | 0.008 | 0.006 | 0.009 |
 
-The window of the rows is 125 to 225 mV. The trip level is 0.097 vdda at every corner, so the margin is 32.2 mV at ss_cold (1.62 V) and 31.8 mV at ff_hot (1.98 V). The low decisions trip up to 3 mV further from vcm than the high ones. detector_na includes the false flips described under Flags at the start of ph2.
+The window of the rows is 125 to 225 mV. The trip level is 0.097 vdda at every corner, so the margin is 31.4 mV at ss_cold (1.62 V) and 31.7 mV at ff_hot (1.98 V). The low decisions trip up to 3 mV further from vcm than the high ones. detector_na includes the false flips described under Flags at the start of ph2.
+
+The earlier form of the bench, with nine-step searches, ramps from 2 mV inside and outside the trip and six more decisions for the sense, read the same wrong_decisions at the three corners, detector_na within 0.01 nA, trip levels within 0.9 mV and input_ff within 0.1 fF. The one exception is the inward reading of bl at ss_cold, which cleared 3 mV inside the outward reading in that run and 1 mV inside it now, 1.7 mV apart. Its ramps stood on another grid of levels, which alone can move a reading by up to one step.
 
 ## Mismatch
 
-From the same run, 30 mismatch samples at each corner, schematic. Over the 30 samples at tt (240 readings) trip_min_mv ran from 145.9 to 178.6 mV and trip_max_mv from 174.7 to 203.9 mV, so the least margin was 20.9 mV to 125 mV (sample 14, sat_bh) and 21.2 mV to 225 mV (sample 25, sat_al). Every sample read wrong_decisions = 0.
+From `signoff sim signoff/denmur.toml satdet --corner tt --samples 30 -j 3` and the same command at ss_cold and at ff_hot, 30 mismatch samples at each corner, schematic. Over the 30 samples at tt (240 readings) trip_min_mv ran from 145.9 to 178.7 mV and trip_max_mv from 174.4 to 203.2 mV, so the least margin was 20.9 mV to 125 mV (sample 14, sat_bh) and 21.8 mV to 225 mV (sample 25, sat_al). Every sample read wrong_decisions = 0.
 
 | Decision | Mean (mV) | Sigma (mV) | Range (mV) |
 |---|---|---|---|
-| ah | 175.1 | 7.7 | 161.0 to 192.2 |
-| al | 177.3 | 11.8 | 157.3 to 203.9 |
-| bh | 174.9 | 12.3 | 145.9 to 200.5 |
-| bl | 177.7 | 8.5 | 156.0 to 193.3 |
+| ah | 174.8 | 7.7 | 160.7 to 192.0 |
+| al | 177.1 | 11.8 | 157.1 to 203.2 |
+| bh | 174.8 | 12.3 | 145.9 to 200.9 |
+| bl | 177.7 | 8.5 | 155.2 to 193.4 |
 
-The same samples set the extremes at the other corners. At ss_cold the trips ran from 131.2 mV (sample 14, sat_bh) to 186.5 mV (sample 25, sat_al), and at ff_hot from 162.3 mV to 220.7 mV, so the least margins over all 90 samples were 6.2 mV to 125 mV at ss_cold and 4.3 mV to 225 mV at ff_hot. Every sample at every corner read wrong_decisions = 0.
+The same samples set the extremes at the other corners. At ss_cold the trips ran from 130.9 mV (sample 14, sat_bh) to 186.4 mV (sample 25, sat_al), and at ff_hot from 162.2 mV to 219.8 mV, so the least margins over all 90 samples were 5.9 mV to 125 mV at ss_cold and 5.2 mV to 225 mV at ff_hot. Every sample at every corner read wrong_decisions = 0.
+
+Against the earlier form of the bench on the nominal run and the same 30 samples at tt, trip_min_mv moved by at most 0.8 mV and trip_max_mv by at most 1.2 mV, and 245 of the 248 trip readings by at most 1 mV. The largest move, 2.8 mV, was the inward reading of ah in sample 24, which in the earlier run cleared 2 mV outside the level at which it had set. wrong_decisions stayed 0 in every sample, input_ff moved by at most 0.11 fF and detector_na by at most 0.9 nA. The earlier runs at ss_cold and ff_hot, of which only the extremes are kept, ran from 131.2 to 186.5 mV and from 162.3 to 220.7 mV.
 
 The spread comes from the input pairs, whose 0.5 um2 gives about 10 mV of offset sigma. Larger inputs would narrow it at the cost of input capacitance.
 
 ## Load on the averaged nodes
 
-Each averaged node carries 11.3 fF of detector input (11.3 to 11.7 fF over the corners), the same in ph1 and ph2 to within 0.1 fF. That adds 2.8 % to Cavg, which moves the averaging pole by the same fraction. The charge that a node gives to the detector over a whole cycle, and over a decision alone, stays under 0.01 fC at vcm and at 150 mV either side of it. A plain input pair of the same size presents under 2 fF in reset, but in the first version of this bench it took about 4.4 fC from each node at every decision and returned it at reset. With Cs sharing in ph2, that would leave vb about 11 mV from its output in ph1, where Cc samples it. We prefer the steady capacitance.
+Each averaged node carries 11.3 fF of detector input (11.3 to 11.6 fF over the corners), the same in ph1 and ph2 to within 0.15 fF. That adds 2.8 % to Cavg, which moves the averaging pole by the same fraction. The charge that a node gives to the detector over a whole cycle, and over a decision alone, stays under 0.01 fC at vcm and at 150 mV either side of it. A plain input pair of the same size presents under 2 fF in reset, but in the first version of this bench it took about 4.4 fC from each node at every decision and returned it at reset. With Cs sharing in ph2, that would leave vb about 11 mV from its output in ph1, where Cc samples it. We prefer the steady capacitance.
 
-Over the 90 mismatch samples the charge per decision reached 0.11 fC (sample 28 at every corner). input_ff stayed between 11.2 and 11.8 fF except in two samples at ss_cold (7 and 22), where the ph2 step read 14.4 and 14.8 fF against 11.7 fF in ph1. We have not traced that reading, which no row reads and the model takes from a run without mismatch.
+Over the 90 mismatch samples the charge per decision reached 0.11 fC (sample 28 at every corner), and input_ff stayed between 11.2 and 11.8 fF. At ss_cold single steps read as low as 10.1 fF (sample 14, vbb), against 11.3 to 11.5 fF at tt and ff_hot. The earlier form of the bench read 14.4 and 14.8 fF for the ph2 step of samples 7 and 22 at ss_cold, where this run reads 11.5 fF. We have not traced these readings, which no row reads and the model takes from a run without mismatch.
 
 ## Power
 
@@ -82,19 +86,21 @@ The detector draws 7.4 nA from vdda at tt (13.3 nW) with the clocks running and 
 
 ## Bench
 
-bench/satdet.sp feeds a real clkgen instance with the 16 kHz clock through 1 kohm and 5 ns edges, ties inject low through 1 kohm, and loads the phases with the saf and cmfb switch gates. vcm is vdd/2 through 10 kohm. Each averaged node is a 400 fF MIM that a bench transmission gate refreshes from a target source in ph1. The node floats through every decision, so kickback lands on a node like Cavg.
+bench/satdet.sp feeds a real clkgen instance with the 16 kHz clock through 1 kohm and 5 ns edges, ties inject low through 1 kohm, and loads the phases with the saf and cmfb switch gates. vcm is vdd/2 through 10 kohm. Each averaged node is a 400 fF MIM that a bench transmission gate refreshes from a target source in ph1. The node floats through every decision, so kickback lands on a node like Cavg. Two idle sources end a slow ramp at the end of every clk edge, because ngspice-45 at times drops the breakpoint there and steps over the whole edge. One such step set a decision that had resolved clear.
 
-The control section moves the targets between cycles. vba and vbb each follow one decision at a time in opposite directions, first ah and bl, then al and bh. For each, nine decisions of a binary search narrow the trip to under 1 mV between 50 and 400 mV. A ramp of 1 mV a cycle then starts 2 mV inside and climbs until the decision sets, and a second ramp starts 2 mV outside that level and falls until it clears. Each reading is the node's own level 30 ns after the clock falls, after the refresh gate has opened and before the comparators start. Four more cycles read the charges at vcm and at 150 mV either side, the input capacitance from 10 mV steps in both phases, and the supply current in the cycle at vcm. Capacitor meters integrate the charges inside the simulation.
+The control section moves the targets between cycles. vba and vbb each follow one decision at a time in opposite directions, first ah and bl, then al and bh. Each search starts with a probe 300 mV out from vcm, which splits the range of 50 to 400 mV, and seven more decisions of a binary search narrow the trip to under 2 mV. A ramp of 1 mV a cycle then climbs from the lower end of that bracket until the decision sets, and a falling ramp continues from that level in steps of 1 mV until it clears. A rising ramp whose first decision is already set steps back 1 mV at a time until one clears. Every up reading is thus the first set on a rising ramp after a clear decision, and every down reading the first clear on a falling ramp after a set one. A pair whose ramps need no step back takes 11 cycles. Each reading is the node's own level 30 ns after the clock falls, after the refresh gate has opened and before the comparators start. Four more cycles read the charges at vcm and at 150 mV either side, the input capacitance from 10 mV steps in both phases, and the supply current in the cycle at vcm. Capacitor meters integrate the charges inside the simulation.
 
-The last six decisions of the run check the sense of every comparator. Both nodes stand 300 mV above vcm for three decisions and then 300 mV below it for three more, and the four flags are read 5 us into the ph1 after the third decision of each level. A high decision must be set above vcm and clear below it, and a low decision the other way round. wrong_decisions counts the flags that are not within a tenth of the supply of the rail they must be at, and a flag that was not read at its own time counts as wrong. The eight flags are printed as well (sense_ah_above_v to sense_bl_below_v).
+The probes also check the sense of every comparator. In a pair the two nodes stand on opposite sides of vcm, so over the two probes each flag is read once with its node 300 mV above vcm and once with it 300 mV below, 5 us into the ph1 after the probe's decision. The first probe is the first decision of the run, after a whole ph1 of reset. A high decision must be set above vcm and clear below it, and a low decision the other way round. wrong_decisions counts the flags that are not within a tenth of the supply of the rail they must be at, and a flag that was not read at its own time counts as wrong. The eight flags are printed as well (sense_ah_above_v to sense_bl_below_v).
 
 A ramp that ends without a crossing prints a line in place of the trip, load and power figures, so the trip rows are not measured and fail, while the sense figures are still printed. The control section pauses the run at each reading with a stop window of 10 fs either side of its time and checks, after every resume, that the run stands within 1 ns of that time. A run that passed a stop, or ended before the last meter reading, prints an error line, which voids it.
 
-The run uses Gear integration with chgtol at 1 fC. At tt it accepts 16,800 timepoints in 98,500 iterations, of which the sense cycles take about 2,100. Run side by side at tt on a loaded machine, the deck took 99 s of CPU with the sense cycles and 76 s without them. Near a trip the same level can give either decision, within about 0.5 mV, so a reading can move by one step of its ramp between runs that differ only in their timepoints.
+The run uses Gear integration with chgtol at 1 fC. At tt it runs 28 cycles and accepts 10,900 timepoints in 64,500 iterations (rusage in a copy of the tt deck), where the earlier form of the bench ran 44 cycles and accepted 16,800 timepoints in 98,500 iterations. Run side by side with it at tt, the deck took 61 s of CPU against 103 s on a quiet machine, and 85 s against 116 s with the machine loaded by other simulations (load about 9 on 8 cores). Near a trip the same level can give either decision, within about 0.5 mV, so a reading can move by one step of its ramp between runs that differ only in their timepoints.
 
 ## Simulating the decisions elsewhere
 
 Any bench that reads the flags must integrate by Gear. In runs of this bench at fixed levels (tt, schematic), the default trapezoidal rule and chgtol read sat_ah and sat_bh set in every cycle with vb at vcm. Gear at the default chgtol decided correctly 20 mV from a trip but not always 10 mV from it, and Gear with chgtol at 1 fC resolved 1 mV.
+
+A bench that clocks clkgen from a pulse source should also give the end of each clk edge a breakpoint of its own, as this bench does with its two idle sources. In a run of this bench at tt without them, four rises of clk began with a first step of 4 to 146 ns in place of 0.5 ns, and the step of 4 ns set a decision that had resolved clear with its input 62 mV below the trip.
 
 ## Flags at the start of ph2
 
@@ -108,9 +114,9 @@ fbctl samples the flags at the rising clock edge, 31 us later, so no decision th
 
 ## Planted faults
 
-tests/faults/satdet_reference_units.patch gives the capacitor from refh to vssa four units instead of nine, a slip in the multiplier. refh then steps by about vdda/5, both high decisions trip far outside the window, and satdet_trip_max misses.
+tests/faults/satdet_reference_units.patch gives the capacitor from refh to vssa four units instead of nine, a slip in the multiplier. refh then steps by about vdda/5, both high decisions trip far outside the window, and satdet_trip_max misses. In `signoff sim signoff/denmur.toml satdet --corner tt --samples 0` on a patched copy (schematic), trip_max_mv read 344.9 mV. The probes found sat_ah and sat_bh clear at 300 mV, so wrong_decisions was 2 and satdet_sense missed as well.
 
-tests/faults/satdet_swapped_inputs.patch puts vba on the positive input of the sat_al comparator and refl on the negative one, the order of a high decision. In `signoff sim signoff/denmur.toml satdet --corner tt --samples 0` on a patched copy (schematic), sat_al read set above vcm and clear below it, wrong_decisions was 2 and satdet_sense missed. Its search ran to the top of the range without a crossing, so the trip rows were not measured.
+tests/faults/satdet_swapped_inputs.patch puts vba on the positive input of the sat_al comparator and refl on the negative one, the order of a high decision. In `signoff sim signoff/denmur.toml satdet --corner tt --samples 0` on a patched copy (schematic), sat_al read set above vcm and clear below it, wrong_decisions was 2 and satdet_sense missed. The search for sat_al ran to the top of the range without a crossing, so the trip rows were not measured.
 
 ## Open points
 

@@ -14,3 +14,14 @@ of common-mode error, 293 mV of least tail Vds, 333 mV of window, 18.05 dB and 1
 
 The bench now gives Newton a start with both outputs at vcm (`.nodeset`). That sample then reads
 the same state as with gmin stepping (-14.1 mV, 293.2 mV, 333.0 mV, 18.05 dB, 157.9 kHz).
+
+A second false state came to light when the deck began to solve the four gate shifts in one run.
+With plain Newton from the nodeset, the crossing run at sf, 1.98 V, 70 C, sample 13, nshift -60 mV
+and pshift +60 mV, converged with vcm at 0.822 V instead of 0.99 V, 16.8 uA through the 10 kohm vcm
+resistor, 66 uA from the supply instead of 19 uA and three satdet decisions near mid-supply. It
+printed 258.9 mV of tail Vds and 174.8 mV of window. The deck now skips plain Newton
+(`noopiter`) and goes straight to gmin stepping, which gives that case 278.4 mV and 340.1 mV with
+vcm at 0.99 V. It also prints the drop across the vcm resistor (vcm_drop_mv), which stayed under
+1e-6 mV in every run of the three sign-off corners and 30 samples. Where plain Newton had converged,
+noopiter moved the sign-off figures by up to 0.6 mV toward the solution that a run at reltol 1e-6
+gives.
