@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from denmur.model import PHASE_AVERAGE_S
 from denmur.pacing import parameter_defaults, parse_offsets, phase_spread
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -13,8 +14,8 @@ def worst_spread_mv(binary, tone_hz):
     path = ROOT / "build/model" / binary
     if not path.is_file():
         pytest.fail(f"{path} is not built (make build)")
-    output = subprocess.run([str(path), "+mode=phase", f"+tone_hz={tone_hz}"], check=True, capture_output=True,
-                            text=True, timeout=600).stdout
+    output = subprocess.run([str(path), "+mode=phase", f"+tone_hz={tone_hz}", f"+average_s={PHASE_AVERAGE_S}"],
+                            check=True, capture_output=True, text=True, timeout=600).stdout
     return max(phase_spread(parse_offsets(output)).values()) * 1e3
 
 
