@@ -77,7 +77,7 @@ d_cosim.
 | Output swing from vcm after that hold | at most 150 mV | 0.45 | 0.58 | 8.64 | model |
 | Differential offset from gate leakage, sides 50% apart | at most 40 mV | 0.87 | 1.12 | 16.8 | model |
 | Trip levels of the four satdet decisions, |vb - vcm| | 125 to 225 mV | 173.4 to 176.8 | 157.2 to 160.2 | 189.7 to 193.2 | satdet, schematic |
-| Decisions of the wrong level with vba and vbb 300 mV above and below vcm, corners and 30 mismatch samples at tt | 0 | 0 | 0 | 0 | satdet, schematic |
+| Decisions of the wrong level with each averaged node 300 mV above and below vcm, one decision at each, corners and 30 mismatch samples at tt | 0 | 0 | 0 | 0 | satdet, schematic |
 | The same, 30 mismatch samples | 125 to 225 mV | 145.9 to 203.9 | 131.2 to 186.5 (outside sign-off) | 162.3 to 220.7 (outside sign-off) | satdet, schematic |
 | Recovery from a differential charge error that clips the outputs, to within 20 mV; satdet cut off | at most 300 ms | 53.1 ms; 20.1 s | 52.1 ms; 19.5 s | 55.2 ms; 21.5 s | model |
 | The same from a common-mode charge error, worse sign | at most 300 ms | 56.2 ms; 24.4 s | 57.2 ms; 25.8 s | 57.3 ms; 23.5 s | model |
@@ -177,14 +177,13 @@ with Magic, compiles the controller for d_cosim and builds the model's testbench
 (build/model). .ci/run checks the tools and calls `make test`. flow/run takes the controller through
 the stock OpenROAD flow on sky130_fd_sc_hd in about 2.5 minutes, as the bench flow.
 
-A run of .ci/run on a clean clone of 8f739c5 (empty HOME, CI=true, 8 cores shared with two
-transistor power-up runs and a satdet mismatch run) ended green after 84 minutes and took 304.5
-CPU-minutes (user and system, /usr/bin/time). The commits after it change the power-up deck of
-`make powerup`, its post script and tests, the pending list and documents. That is over the 150 CPU-minutes that a 2-core
-machine needs to finish inside CI's 120 minutes, and signoff/pending says so (signoff_cost). Each
-whole-circuit transient at tt takes 3.1 to 3.5 CPU-minutes on a quiet machine (capture 3.4, testmode
-3.1, recovery 3.5 a start, inject 0.7, power 1.0). The design note on sign-off cost gives the CPU of
-each bench before and after this revision's changes.
+A run of .ci/run on a clean clone of 6f8f11a (empty HOME, CI=true, nothing else on the machine,
+`taskset -c 0-3`) ended green after 48 minutes and took 157.3 CPU-minutes (user and system,
+/usr/bin/time). That is still over the 150 CPU-minutes that a 2-core machine needs to finish well
+inside CI's 120 minutes, and signoff/pending says so (signoff_cost). Each whole-circuit transient
+at tt takes 3.7 CPU-minutes or less (capture 3.7, testmode 3.5, recovery 3.2 a start, power 1.3,
+inject 1.0, six runs side by side on 8 cores). The design note on sign-off cost gives the CPU of
+each bench before and after, and what still costs most.
 
 Five make targets run outside CI, and their results are committed:
 
