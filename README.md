@@ -39,8 +39,9 @@ The OTA and the CMFB are drawn in Magic (layout/) and every bench simulates them
 capacitance only. The bias, saf, clkgen and satdet are simulated from their schematics with
 estimated wire loads, so a figure marked "extracted core" comes from the extracted OTA and CMFB
 with the other blocks as schematics. The figures come from a run of `.ci/run` on a clean clone of
-8f739c5, except the satdet samples at ss_cold and ff_hot, which come from a `signoff sim` of the
-satdet bench at all three corners. "Model" figures come from rtl/afe_model.sv under Verilator, with its block
+8f739c5, except the phase offset and the satdet rows, which come from the run on 12a1486, and the
+satdet samples at ss_cold and ff_hot, which come from a `signoff sim` of the satdet bench of
+6f8f11a at all three corners. "Model" figures come from rtl/afe_model.sv under Verilator, with its block
 figures simulated on the same netlists at the same corner. `signoff run signoff/denmur.toml` judges
 every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V,
 70 C), and `signoff sim signoff/denmur.toml BENCH --corner C` gives the same figures bench by bench.
@@ -59,7 +60,7 @@ d_cosim.
 | Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.31 | 7.10 | 7.65 | testmode, extracted core |
 | Normal-mode high-pass corner, over one whole modulation period | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
 | Test-mode settling from 100 mV to 10 mV | at most 40 ms | 17.8 | 17.1 | 18.9 | model |
-| Offset across 8 phases of a 10 mV, 32 Hz tone, worst of 8 start states | at most 5 mV pp | 0.48 | 0.48 | 0.48 | model |
+| Offset across 8 phases of a 10 mV, 32 Hz tone, worst of 8 start states, averaged over 104 s | at most 5 mV pp | 0.70 | 0.70 | 0.69 | model |
 | Model test-mode time constant against the transistor fit | within 15% | 1.56% | 1.81% | 0.36% | model and its own testmode run |
 | High-pass corner at 70 C over that at -20 C (stretch) | at most 1.5 | 1.006 | 1.007 | 0.979 | model |
 | Controller bench failures, reset test unknown outputs | 0, 0 | 0, 0 | | | ctl, Icarus |
@@ -76,9 +77,9 @@ d_cosim.
 | Gate shift after a 10 s test-mode power-up hold from 0.5 V below the references | at most 60 mV | 13.1 | 7.6 | 32.1 | model |
 | Output swing from vcm after that hold | at most 150 mV | 0.45 | 0.58 | 8.64 | model |
 | Differential offset from gate leakage, sides 50% apart | at most 40 mV | 0.87 | 1.12 | 16.8 | model |
-| Trip levels of the four satdet decisions, |vb - vcm| | 125 to 225 mV | 173.4 to 176.8 | 157.2 to 160.2 | 189.7 to 193.2 | satdet, schematic |
+| Trip levels of the four satdet decisions, |vb - vcm| | 125 to 225 mV | 173.4 to 176.7 | 156.4 to 160.0 | 189.6 to 193.3 | satdet, schematic |
 | Decisions of the wrong level with each averaged node 300 mV above and below vcm, one decision at each, corners and 30 mismatch samples at tt | 0 | 0 | 0 | 0 | satdet, schematic |
-| The same, 30 mismatch samples | 125 to 225 mV | 145.9 to 203.9 | 131.2 to 186.5 (outside sign-off) | 162.3 to 220.7 (outside sign-off) | satdet, schematic |
+| The same, 30 mismatch samples | 125 to 225 mV | 145.9 to 203.2 | 130.9 to 186.4 (outside sign-off) | 162.2 to 219.8 (outside sign-off) | satdet, schematic |
 | Recovery from a differential charge error that clips the outputs, to within 20 mV; satdet cut off | at most 300 ms | 53.1 ms; 20.1 s | 52.1 ms; 19.5 s | 55.2 ms; 21.5 s | model |
 | The same from a common-mode charge error, worse sign | at most 300 ms | 56.2 ms; 24.4 s | 57.2 ms; 25.8 s | 57.3 ms; 23.5 s | model |
 | Recovering cycles with loud tones (500 mV at 20 Hz, 50 Hz, 1 kHz; 250 mV at 200 Hz) and in the phase-offset run | 0 | 0 | 0 | 0 | model |
@@ -177,10 +178,12 @@ with Magic, compiles the controller for d_cosim and builds the model's testbench
 (build/model). .ci/run checks the tools and calls `make test`. flow/run takes the controller through
 the stock OpenROAD flow on sky130_fd_sc_hd in about 2.5 minutes, as the bench flow.
 
-A run of .ci/run on a clean clone of 6f8f11a (empty HOME, CI=true, nothing else on the machine,
-`taskset -c 0-3`) ended green after 48 minutes and took 157.3 CPU-minutes (user and system,
-/usr/bin/time). That is still over the 150 CPU-minutes that a 2-core machine needs to finish well
-inside CI's 120 minutes, and signoff/pending says so (signoff_cost). Each whole-circuit transient
+A run of .ci/run on a clean clone of 12a1486 on two cores (empty HOME, CI=true, nothing else on the
+machine, `taskset -c 0,1`) ended green after 78.6 minutes and took 151.8 CPU-minutes (user and
+system, /usr/bin/time). The same on four cores at 6f8f11a, which differs only in two pacing tests,
+took 48.7 minutes and 157.3 CPU-minutes. A 2-core machine thus finishes inside CI's 120 minutes,
+but the run is still over the 150 CPU-minutes asked for, and signoff/pending says so
+(signoff_cost). The commits after 12a1486 change only documents and the pending list. Each whole-circuit transient
 at tt takes 3.7 CPU-minutes or less (capture 3.7, testmode 3.5, recovery 3.2 a start, power 1.3,
 inject 1.0, six runs side by side on 8 cores). The design note on sign-off cost gives the CPU of
 each bench before and after, and what still costs most.

@@ -73,7 +73,8 @@ hold therefore stays. The model's start above puts the pins at vcm, so it does n
 ## Results
 
 Each row is held at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 70 C)
-by `signoff run signoff/denmur.toml`, unless it names fewer corners. "Extracted" means the OTA and
+by `signoff run signoff/denmur.toml`, unless it names fewer corners. The figures come from the
+clean-clone run of .ci/run on 12a1486. "Extracted" means the OTA and
 CMFB extracted from their layouts with the bias, saf, clkgen and satdet as schematics. The model takes its
 block figures from simulations of the same netlists at the same corner. The same figures come from
 `signoff sim signoff/denmur.toml BENCH --corner C`.
@@ -85,23 +86,23 @@ block figures from simulations of the same netlists at the same corner. The same
 | bandwidth | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted |
 | noise, .noise estimate in the hold state | at most 15 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
 | noise_stretch | at most 10 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
-| power, tt only, satdet running | at most 5 uW | 3.33 | | | power, extracted |
+| power, tt only, satdet running | at most 5 uW | 3.34 | | | power, extracted |
 | capture_typical and capture | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted |
-| test_tau | 3.5 to 12 ms | 7.16 | 7.07 | 7.89 | testmode, extracted |
+| test_tau | 3.5 to 12 ms | 7.31 | 7.10 | 7.65 | testmode, extracted |
 | diff_phase_margin | at least 60 deg | 88.3 | 88.9 | 88.3 | stab, extracted |
 | cm_phase_margin | at least 45 deg | 89.9 | 89.8 | 89.8 | stab, extracted |
 | bias_startup, two supply ramps and two dead-state starts | at most 500 us | 7.8 | 29.7 | 7.7 | startup, extracted OTA |
 | hp_corner | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
 | test_settle | at most 40 ms | 17.8 | 17.1 | 18.9 | model |
-| phase_offset | at most 5 mV | 0.48 | 0.48 | 0.48 | model |
-| model_agreement | at most 15% | 0.45 | 1.38 | 3.39 | model against its own testmode run, extracted |
+| phase_offset | at most 5 mV | 0.70 | 0.70 | 0.69 | model |
+| model_agreement | at most 15% | 1.56 | 1.81 | 0.36 | model against its own testmode run, extracted |
 | hp_ratio_stretch | at most 1.5 | 1.006 | 1.007 | 0.979 | model |
 | area_ota, area_cmfb (stretch, no limit) | | 1864.2 um2, 424.2 um2 | | | layout |
 | ctl_bench, tt only | 0 failures | 0 | | | ctl, Icarus |
 | ctl_reset, tt only | 0 unknown outputs | 0 | | | ctl, Icarus |
 | flow_route, tt only | 0 violations | 0 | | | flow, routed |
-| flow_setup_slow and flow_setup_fast, tt only | at least 0 ns | 31247.42, 31248.91 | | | flow, routed and extracted |
-| flow_hold_slow and flow_hold_fast, tt only | at least 0 ns | 0.989, 0.165 | | | flow, routed and extracted |
+| flow_setup_slow and flow_setup_fast, tt only | at least 0 ns | 31247.49, 31248.95 | | | flow, routed and extracted |
+| flow_hold_slow and flow_hold_fast, tt only | at least 0 ns | 1.056, 0.168 | | | flow, routed and extracted |
 | inject_once, inject_never_missed | exactly 1 phi pulse | 1 | 1 | 1 | inject, extracted |
 | inject_no_stray | 0 | 0 | 0 | 0 | inject, extracted |
 | tail_headroom, gates moved 60 mV either way | at least 150 mV | 237 | 182 | 288 | ac, extracted |
@@ -112,9 +113,9 @@ block figures from simulations of the same netlists at the same corner. The same
 | powerup_hold | at most 60 mV | 13.1 | 7.6 | 32.1 | model |
 | powerup_window | at most 150 mV | 0.45 | 0.58 | 8.64 | model |
 | leakage_offset, sides 50% apart | at most 40 mV | 0.87 | 1.12 | 16.8 | model |
-| satdet_trip_min and satdet_trip_max, four decisions, ramps from both sides | 125 to 225 mV | 173.4 to 176.8 | 157.2 to 160.2 | 189.7 to 193.2 | satdet, schematic |
-| satdet_trip_min_mismatch and satdet_trip_max_mismatch, 30 samples at tt | 125 to 225 mV | 145.9 to 203.9 | | | satdet, schematic |
-| recovery_differential | at most 300 ms | 53.1 | 52.1 | 55.2 | model |
+| satdet_trip_min and satdet_trip_max, four decisions, ramps from both sides | 125 to 225 mV | 173.4 to 176.7 | 156.4 to 160.0 | 189.6 to 193.3 | satdet, schematic |
+| satdet_trip_min_mismatch and satdet_trip_max_mismatch, 30 samples at tt | 125 to 225 mV | 145.9 to 203.2 | | | satdet, schematic |
+| recovery_differential | at most 300 ms | 53.1 | 52.1 | 55.1 | model |
 | recovery_common_mode, worse sign | at most 300 ms | 56.2 | 57.2 | 57.3 | model |
 | no_false_recovery_tones, no_false_recovery_phase | 0 recovering cycles | 0 | 0 | 0 | model |
 | recovery_entry, differential and common-mode starts | exactly 8 decisions (PERSIST) | 8 | 8 | 8 | recovery, extracted |
@@ -153,7 +154,7 @@ name and from the sweep's table (`make sweep`).
 0.25 Hz either side. Each point is the worst spread over 8 tone phases of a 10 mV tone at the pins
 for start states 0 and 4, after 26 s of settling and over 400 s, with block figures from the model
 bench at tt (doc/sweep.md, and the table doc/sweep.csv). The sign-off row itself, at 32 Hz over
-all eight start states, reads 0.48 mV at every corner.
+all eight start states and averaged over 104 s, reads 0.69 to 0.70 mV at the three corners.
 
 From 20 to 200 Hz the product pacing stays under 5 mV at every point, with a median of 0.78 mV and
 a worst of 3.61 mV at 62.75 Hz. Three in-band tones miss the limit. Each is a lock of the two

@@ -143,16 +143,23 @@ the common-mode deck 75 s, the three leakage decks 114 s, the satdet deck 58 s a
 
 ## Clean-clone runs
 
-.ci/run on a clean clone of 6f8f11a (empty HOME, CI=true, ../shared beside it read-only, no other
-work on the machine, `taskset -c 0-3`) ended green after 48 min 41 s and took 157.3 CPU-minutes
-(user 9324 s, system 112 s): pytest 179 passed, and signoff/cmfb.toml, signoff/denmur.toml (49 of
-49 rows, 7 of 7 faults) and signoff/ota.toml each ended in SIGNOFF PASS. That is still over the 150
-CPU-minutes, and signoff/pending keeps signoff_cost open.
+Each run used a clean clone with ../shared beside it read-only, an empty HOME, CI=true and no other
+work on the machine. Both ended green: pytest 179 passed, and signoff/cmfb.toml, signoff/denmur.toml
+(49 of 49 rows, 7 of 7 faults) and signoff/ota.toml each ended in SIGNOFF PASS.
+
+| Revision | Cores | Wall | CPU (user and system) |
+|---|---|---|---|
+| 6f8f11a | 4 (`taskset -c 0-3`) | 48 min 41 s | 157.3 min (9324 s and 112 s) |
+| 12a1486 | 2 (`taskset -c 0,1`) | 78 min 34 s | 151.8 min (8999 s and 110 s) |
+
+12a1486 differs from 6f8f11a only in the two pacing tests, which now average over 104 s and took
+about 35 s less. A 2-core machine finishes inside CI's 120 minutes, but the run is still over the
+150 CPU-minutes, and signoff/pending keeps signoff_cost open.
 
 ## What remains
 
 The runs above, counted once for every run of a sign-off with the build and pytest, add up to about
-155 CPU-minutes, so the clean-clone figure is what the runs themselves cost. The largest costs are
+155 CPU-minutes, so the clean-clone figures are what the runs themselves cost. The largest costs are
 now:
 
 - satdet, 42 runs of about a minute, 30 of them mismatch samples;
