@@ -185,7 +185,7 @@ took 48.7 minutes and 157.3 CPU-minutes. A 2-core machine thus finishes inside C
 but the run is still over the 150 CPU-minutes asked for, and signoff/pending says so
 (signoff_cost). The commits after 12a1486 change only documents and the pending list. Each whole-circuit transient
 at tt takes 3.7 CPU-minutes or less (capture 3.7, testmode 3.5, recovery 3.2 a start, power 1.3,
-inject 1.0, six runs side by side on 8 cores). The design note on sign-off cost gives the CPU of
+inject 1.0, `signoff sim` of 6f8f11a's benches, six runs side by side on 8 cores). The design note on sign-off cost gives the CPU of
 each bench before and after, and what still costs most.
 
 Five make targets run outside CI, and their results are committed:

@@ -24,8 +24,9 @@ The phase offset is the spread of the mean output over eight phases of a 10 mV t
 after 26 s of settling, and the row takes the worst of the eight start states (START = 0 to 7).
 The model bench runs the 64 cases at 32 Hz at every corner and averages over 104 s, which is 13
 modulation periods. The sweep below averages over 400 s. The modulator's error does not repeat
-exactly from one modulation period to the next, so a shorter mean keeps more of it: at tt the
-same run read 0.478 mV over 400 s and 0.697 mV over 104 s, the latter at a third of the time.
+exactly from one modulation period to the next, so a shorter mean keeps more of it. On the model
+at tt, with block figures from a model bench run on 44fb1db, the run read 0.478 mV over 400 s and
+0.697 mV over 104 s, the latter at a third of the time.
 
 ## Screen
 

@@ -135,7 +135,8 @@ second 8f739c5, and the third this revision.
 | model bench, all of it | 3 | stopped at its bound | | 597 (load about 2) |
 
 Every whole-circuit transient takes 3.7 CPU-minutes or less at tt (capture 3.7, testmode 3.5,
-recovery 3.2 a start, power 1.3, inject 1.0), with six of them side by side on 8 cores.
+recovery 3.2 a start, power 1.3, inject 1.0), from `signoff sim` of 6f8f11a's benches with six
+of them side by side on 8 cores.
 
 Of the model bench's 597 s at tt, its own transistor test-mode run took 180 s, the phase run 93 s,
 the common-mode deck 75 s, the three leakage decks 114 s, the satdet deck 58 s and the power-up run
