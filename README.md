@@ -1,21 +1,21 @@
 # Denmur
 
 Denmur is a microphone front end for an always-on acoustic sensor chip on SKY130. It is a
-capacitively coupled, fully differential low-noise amplifier with a gain of Cin/Cf = 8 (18.1 dB),
-built around an inverter-based cascode OTA with split NMOS and PMOS gate nodes. Its DC feedback is
-a sample-and-average network: each output is averaged on a switched capacitor at the 16 kHz
-sampling rate, and the average is injected back into the input through a 10 fF capacitor about
-16 times a second. That is a feedback resistance of about 6 Tohm and a high-pass corner near
-25 mHz. A controller (fbctl) paces the injection by dividing the sampling clock by one of two
-co-prime counts (761 and 1279 cycles), chosen by a second-order delta-sigma modulator whose input
-is slowly modulated, so that the mean interval is exactly 1000 cycles and the injections hold no
-fixed phase to an in-band tone. A test pin makes it inject on every cycle, which moves the corner to
-about 20 Hz for production test and power-up. A saturation detector (satdet) compares each averaged
-node with vcm plus and minus about vdda/11, and when one decision holds for 25 ms fbctl injects on
-every cycle until the outputs are back, so a charge error or a supply event that clips the outputs
-costs a fraction of a second rather than some 20 s. A real-number SystemVerilog model of the front
-end (rtl/afe_model.sv) carries the long records: the high-pass corner, the phase offset, power-up
-and recovery.
+capacitively coupled, fully differential low-noise amplifier with a gain of Cin/Cf = 8 (18.1 dB)
+from its input pins, built around an inverter-based cascode OTA with split NMOS and PMOS gate nodes.
+Its DC feedback is a sample-and-average network: each output is averaged on a switched capacitor at
+the 16 kHz sampling rate, and the average is injected back into the input through a 10 fF capacitor
+about 16 times a second. That is a feedback resistance of about 6 Tohm and, from the pins, a
+high-pass corner near 30 mHz. A controller (fbctl) paces the injection by dividing the sampling
+clock by one of two co-prime counts (761 and 1279 cycles), chosen by a second-order delta-sigma
+modulator whose input is slowly modulated, so that the mean interval is exactly 1000 cycles and the
+injections hold no fixed phase to an in-band tone. A test pin makes it inject on every cycle, which
+moves the corner to about 20 Hz for production test and power-up. A saturation detector (satdet)
+compares each averaged node with vcm plus and minus about vdda/11, and when one decision holds for
+25 ms fbctl injects on every cycle until the outputs are back, so a charge error or a supply event
+that clips the outputs costs a fraction of a second rather than some 20 s. A real-number
+SystemVerilog model of the front end (rtl/afe_model.sv) carries the long records: the high-pass
+corner, the phase offset, power-up and recovery.
 
 ```
           pin inp --Cin--+ an (NMOS gate) --Cf-- outn     side a drives outn
@@ -41,11 +41,13 @@ estimated wire loads, so a figure marked "extracted core" comes from the extract
 with the other blocks as schematics. The figures come from a run of `.ci/run` on a clean clone of
 8f739c5, except the phase offset and the satdet rows, which come from the run on 12a1486, and the
 satdet samples at ss_cold and ff_hot, which come from a `signoff sim` of the satdet bench of
-6f8f11a at all three corners. "Model" figures come from rtl/afe_model.sv under Verilator, with its block
-figures simulated on the same netlists at the same corner. `signoff run signoff/denmur.toml` judges
-every row at the corners tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V,
-70 C), and `signoff sim signoff/denmur.toml BENCH --corner C` gives the same figures bench by bench.
-The whole-circuit rows run every analog block as transistors and fbctl in Icarus through ngspice's
+6f8f11a at all three corners, and the noise referred to the MEMS source, which comes from a
+`signoff sim` of the noise bench of be6e04b at all three corners. "Model" figures come from
+rtl/afe_model.sv under Verilator, with its block figures simulated on the same netlists at the same
+corner. `signoff run signoff/denmur.toml` judges every row at the corners tt (1.8 V, 27 C), ss_cold
+(ss, 1.62 V, -20 C) and ff_hot (ff, 1.98 V, 70 C), and
+`signoff sim signoff/denmur.toml BENCH --corner C` gives the same figures bench by bench. The
+whole-circuit rows run every analog block as transistors and fbctl in Icarus through ngspice's
 d_cosim.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench, source |
@@ -53,12 +55,12 @@ d_cosim.
 | Gain at 1 kHz from the pins, feedback holding | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | ac, extracted core |
 | Gain under mismatch, 30 samples | 17.5 to 18.5 dB | 18.039 to 18.043 | | | ac, extracted core |
 | Upper -3 dB frequency, 1 pF per output | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted core |
-| Input-referred noise, 20 Hz to 10 kHz (.noise estimate, hold state) | at most 15 uVrms (stretch 10) | 8.12 | 7.81 | 8.39 | noise, extracted core |
+| Noise referred to the pins, 20 Hz to 10 kHz (.noise estimate, hold state) | at most 15 uVrms (stretch 10) | 8.12 | 7.81 | 8.39 | noise, extracted core |
 | Noise referred to the MEMS source (not a row) | | 15.4 | 15.3 | 15.5 | noise, extracted core |
 | Analog power, satdet running (satdet's own share 16.5 nW in its bench, 13.3 nW without the simulator's false flips) | at most 5 uW at tt | 3.34 | | | power, extracted core |
 | Gain of a 1 kHz tone of about 5 mV at the pins, 5 ms whole-circuit transient, normal mode, one injection at 2.99 ms | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted core |
 | Test-mode decay time constant, fitted over 6.25 ms from 100 mV | 3.5 to 12 ms | 7.31 | 7.10 | 7.65 | testmode, extracted core |
-| Normal-mode high-pass corner, over one whole modulation period | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
+| Normal-mode high-pass corner from the pins, over one whole modulation period | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
 | Test-mode settling from 100 mV to 10 mV | at most 40 ms | 17.8 | 17.1 | 18.9 | model |
 | Offset across 8 phases of a 10 mV, 32 Hz tone, worst of 8 start states, averaged over 104 s | at most 5 mV pp | 0.70 | 0.70 | 0.69 | model |
 | Model test-mode time constant against the transistor fit | within 15% | 1.56% | 1.81% | 0.36% | model and its own testmode run |
@@ -91,6 +93,12 @@ d_cosim.
 | Output common mode 47 cycles after a 100 mV start | within 10 mV | -5.1 | -1.4 | -4.6 | cmfb settle, extracted CMFB |
 | OTA area, bounding box | | 1864.2 um2 | | | signoff/ota.toml |
 | CMFB area, bounding box | | 424.2 um2 | | | signoff/cmfb.toml |
+
+Gain, noise and the high-pass corner are taken from the input pins, as the specification's rows
+are. A MEMS source's own 4 pF is about a fifth of the 20.5 pF that its pin carries in all with the
+pad and two Cin, so the gain from the MEMS voltage is far lower than 8. The source's bias network
+(100 Gohm and 20.5 pF, 2 s) also adds a high-pass of its own from the MEMS voltage, above the front
+end's corner.
 
 `signoff run` judges the mismatch rows at tt. The OTA and CMFB rows come from their own
 configurations (signoff/ota.toml and signoff/cmfb.toml), which also run DRC, LVS and extraction.

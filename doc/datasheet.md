@@ -1,16 +1,24 @@
 # Denmur datasheet
 
-Denmur amplifies a capacitive MEMS microphone by Cin/Cf = 8 (18.1 dB) on SKY130. It is a fully
-differential, capacitively coupled amplifier around an inverter-based cascode OTA whose NMOS and
-PMOS inputs have gate nodes of their own. Its DC feedback is sample-and-average injection: each
-output is averaged on a switched capacitor at the 16 kHz sampling rate and injected back into the
-opposite side's gate nodes through a 10 fF capacitor 16 times a second on average, which is a
-feedback resistance of about 6 Tohm and a high-pass corner near 30 mHz. fbctl paces the injections
-by dividing the clock by 761 or 1279 cycles, chosen by a delta-sigma modulator whose input is slowly
-modulated, so that the mean interval is exactly 1000 cycles and the instants keep no fixed phase to
-an in-band tone. The test_mode pin makes fbctl inject on every cycle, which moves the corner to
-about 20 Hz for production test and for power-up. A saturation detector (satdet) on the averaged
-nodes lets fbctl do the same on its own when a charge error or a supply event clips the outputs.
+Denmur is a microphone front end on SKY130 that amplifies the voltage at its input pins by
+Cin/Cf = 8 (18.1 dB). It is a fully differential, capacitively coupled amplifier around an
+inverter-based cascode OTA whose NMOS and PMOS inputs have gate nodes of their own. Its DC feedback
+is sample-and-average injection: each output is averaged on a switched capacitor at the 16 kHz
+sampling rate and injected back into the opposite side's gate nodes through a 10 fF capacitor 16
+times a second on average, which is a feedback resistance of about 6 Tohm and a high-pass corner
+near 30 mHz. fbctl paces the injections by dividing the clock by 761 or 1279 cycles, chosen by a
+delta-sigma modulator whose input is slowly modulated, so that the mean interval is exactly
+1000 cycles and the instants keep no fixed phase to an in-band tone. The test_mode pin makes fbctl
+inject on every cycle, which moves the corner to about 20 Hz for production test and for power-up. A
+saturation detector (satdet) on the averaged nodes lets fbctl do the same on its own when a charge
+error or a supply event clips the outputs.
+
+Gain, noise and the high-pass corner are taken from the input pins, as the specification's rows
+are. A MEMS source's own capacitance divides its signal before the pins, because its 4 pF
+(Operating conditions below) is about a fifth of the 20.5 pF that each pin carries in all with its
+pad and its two Cin, so the gain from the MEMS voltage is far lower than 8. The source's bias
+network (100 Gohm and 20.5 pF, 2 s) also adds a high-pass of its own from the MEMS voltage, above
+the front end's corner.
 
 ## Ports
 
@@ -81,18 +89,19 @@ block figures from simulations of the same netlists at the same corner. The same
 
 | Row | Limit | tt | ss_cold | ff_hot | Bench, source |
 |---|---|---|---|---|---|
-| gain | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | ac, extracted |
+| gain, from the pins | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | ac, extracted |
 | gain_mismatch, 30 samples at tt | 17.5 to 18.5 dB | 18.039 to 18.043 | | | ac, extracted |
 | bandwidth | at least 20 kHz | 148.1 | 115.2 | 189.5 | ac, extracted |
-| noise, .noise estimate in the hold state | at most 15 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
+| noise, referred to the pins, .noise estimate in the hold state | at most 15 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
 | noise_stretch | at most 10 uVrms | 8.12 | 7.81 | 8.39 | noise, extracted |
+| noise referred to the MEMS source, printed, not a row | | 15.4 | 15.3 | 15.5 | noise, extracted, `signoff sim` of be6e04b |
 | power, tt only, satdet running | at most 5 uW | 3.34 | | | power, extracted |
 | capture_typical and capture | 17.5 to 18.5 dB | 18.04 | 18.04 | 18.04 | capture, extracted |
 | test_tau | 3.5 to 12 ms | 7.31 | 7.10 | 7.65 | testmode, extracted |
 | diff_phase_margin | at least 60 deg | 88.3 | 88.9 | 88.3 | stab, extracted |
 | cm_phase_margin | at least 45 deg | 89.9 | 89.8 | 89.8 | stab, extracted |
 | bias_startup, two supply ramps and two dead-state starts | at most 500 us | 7.8 | 29.7 | 7.7 | startup, extracted OTA |
-| hp_corner | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
+| hp_corner, from the pins | 15 to 40 mHz | 29.49 | 30.71 | 27.24 | model |
 | test_settle | at most 40 ms | 17.8 | 17.1 | 18.9 | model |
 | phase_offset | at most 5 mV | 0.70 | 0.70 | 0.69 | model |
 | model_agreement | at most 15% | 1.56 | 1.81 | 0.36 | model against its own testmode run, extracted |
